@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# Makefile  Birdet simulation, tests and sign-off
+# ---------------------------------------------------------------------------
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH   ?= function
+CORNER  ?= tt
+RUNS    ?= build/signoff/birdet
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup run sim test pytest signoff plots clean
+
+all: run
+
+# ---- environment
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# ---- main job: conversion gain and supply current at tt
+run: setup
+	signoff sim signoff/birdet.toml function --corner tt
+
+# ---- one bench at one corner: make sim BENCH=step CORNER=slow_cold
+sim: setup
+	signoff sim signoff/birdet.toml $(BENCH) --corner $(CORNER)
+
+# ---- measurement tests, then every sign-off configuration whole
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# ---- datasheet plots from the raw files of a run: make plots RUNS="folders"
+plots: setup
+	$(PYTHON) doc/plots.py $(RUNS)
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,24 @@
+* Birdet enable testbench: EN low for 5 us with the supply present, then high, no RF
+* ---------------------------------------------------------------------------
+* enable.sp  power-down current and restart through the start-up circuit
+* ---------------------------------------------------------------------------
+.include fixture.sp
+.include ../circuits/birdet.sp
+
+vsup     vsupply  0        {vdd}
+ven      en_s     0        pwl(0 0  5u 0  5.01u {vdd})
+ren      en_s     en       1k
+vamp_ref amp_ref  0        0
+vamp_fb  amp_fb   0        0
+
+xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
+
+.control
+save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vsup)
+tran 10n 20u 0 50n
+let supply_ua = -i(vsup) * 1e6
+meas tran idd_off_ua avg supply_ua from=3u to=5u
+let iref = v(xdut.xopen.xbias.kres) / 4.28e3
+let vb = v(xdut.xopen.vb)
+write enable.raw iref vb
+.endc

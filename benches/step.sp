@@ -1,0 +1,23 @@
+* Birdet step testbench: RF_REF 0.1 to 0.6 V peak, RF_FB steady at 0.35 V
+* ---------------------------------------------------------------------------
+* step.sp  ERR settling and carrier ripple
+* ---------------------------------------------------------------------------
+.include fixture.sp
+.include ../circuits/birdet.sp
+
+vsup     vsupply  0        {vdd}
+ren      vsupply  en       1k
+vamp_ref amp_ref  0        pwl(0 0.1  0.4u 0.1  0.401u 0.6)
+vamp_fb  amp_fb   0        0.35
+
+xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
+
+.control
+save v(amp_ref) v(err) v(xdut.xopen.xcore.xref.xfollower.gate) v(xdut.xopen.vb)
+tran 50p 1.6u
+write step.raw v(amp_ref) v(err)
+
+* mean shift of the RF_REF follower gate from VB, 200 ns after the step
+let gate_shift = (v(xdut.xopen.xcore.xref.xfollower.gate) - v(xdut.xopen.vb)) * 1000
+meas tran gate_shift_mv avg gate_shift from=0.6u to=0.65u
+.endc

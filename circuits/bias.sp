@@ -1,0 +1,144 @@
+* ---------------------------------------------------------------------------
+* bias.sp  beta-multiplier reference and bias lines
+* ---------------------------------------------------------------------------
+
+.subckt bias VDD VSS EN ENI VBN VBNC VBP VBPC VB
+
+* ---- enable buffer
+xinv1n  ENB  EN   VSS VSS  sg13_hv_nmos w=1u   l=1u     ; ratio 1:4 puts the trip near VDD/2
+xinv1p  ENB  EN   VDD VDD  sg13_hv_pmos w=4u   l=1u
+xinv2n  ENI  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u   ; drives every ENI switch gate
+xinv2p  ENI  ENB  VDD VDD  sg13_hv_pmos w=8u   l=0.5u
+
+* ---- reference core, diode side
+xpa1    PA   VP   VDD VDD  sg13_hv_pmos w=20u  l=2u     ; W=20u L=2u: low Vsg for 3.0 V headroom
+xpa2    PA   VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xpac    VNC  VPC  PA  VDD  sg13_hv_pmos w=40u  l=1u     ; output cascode, fixes Vsd of the mirror
+xnac    VNC  VNC  VGN VSS  sg13_hv_nmos w=20u  l=1u     ; stacked diode sets the K cascode gate
+xna1    VGN  VGN  VSS VSS  sg13_hv_nmos w=50u  l=1u     ; W/L=50 a unit, near weak inversion at 5 uA
+xna2    VGN  VGN  VSS VSS  sg13_hv_nmos w=50u  l=1u
+
+* ---- reference core, K side
+xpb1    VP   VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xpb2    VP   VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xpbc    VPC  VPC  VP  VDD  sg13_hv_pmos w=40u  l=1u     ; stacked diode sets the output cascode gate
+xnbc    VPC  VNC  KD  VSS  sg13_hv_nmos w=20u  l=1u     ; K-device cascode
+xnb1    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u     ; K = 4: eight units against two
+xnb2    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xnb3    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xnb4    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xnb5    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xnb6    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xnb7    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xnb8    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
+xrref   KRES VSS  VSS      rppd w=2u l=32.7u            ; 4.28 kohm nominal, I_REF = V(KRES)/4.28k
+
+* ---- start-up
+* RUN is charged by a copy of the K branch and only discharged by ENB, so the
+* injector stays off with no standing current once the core has started.
+* The 0.2 pF on RUN is needed because junction coupling otherwise lifts RUN
+* with a fast VDD ramp and starves the injector before the core conducts.
+xsus    RUN  VP   VDD VDD  sg13_hv_pmos w=2u   l=2u     ; small copy senses the K branch
+xsue    INJ  ENB  VDD VDD  sg13_hv_pmos w=2u   l=1u
+xsui    VNC  RUN  INJ VDD  sg13_hv_pmos w=2u   l=2u     ; injector into the diode stack
+xsur    RUN  ENB  VSS VSS  sg13_hv_nmos w=1u   l=1u     ; re-arms while disabled
+xsuc    RUN  VSS           cap_cmim w=12u l=12u         ; 0.2 pF against ramp coupling
+
+* ---- VBN line
+xc1a    C1A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u     ; copies of the core PMOS unit
+xc1b    C1A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xc1c    VBN  VPC  C1A VDD  sg13_hv_pmos w=40u  l=1u
+xbnc1   VBN  VBNC BN1 VSS  sg13_hv_nmos w=10u  l=1u     ; cascode unit
+xbnc2   VBN  VBNC BN1 VSS  sg13_hv_nmos w=10u  l=1u
+xbn1    BN1  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u     ; L=4u: sink unit, 5 uA each
+xbn2    BN1  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u
+
+* ---- VBNC line
+xc2a    C2A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xc2b    C2A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xc2c    VBNC VPC  C2A VDD  sg13_hv_pmos w=40u  l=1u
+xbncd   VBNC VBNC VSS VSS  sg13_hv_nmos w=3u   l=4u     ; weak diode sets the sink Vds 0.1 V over Vdsat at slow_cold
+
+* ---- VBP line
+xs1a    S1A  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u
+xs1b    S1A  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u
+xs1c    VBP  VBNC S1A VSS  sg13_hv_nmos w=10u  l=1u
+xs1d    VBP  VBNC S1A VSS  sg13_hv_nmos w=10u  l=1u
+xbpc1   VBP  VBPC BP1 VDD  sg13_hv_pmos w=10u  l=1u     ; cascode unit
+xbpc2   VBP  VBPC BP1 VDD  sg13_hv_pmos w=10u  l=1u
+xbp1    BP1  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u     ; L=4u: source unit, 5 uA each
+xbp2    BP1  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u
+
+* ---- VBPC line
+xs2a    S2A  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u
+xs2b    S2A  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u
+xs2c    VBPC VBNC S2A VSS  sg13_hv_nmos w=10u  l=1u
+xs2d    VBPC VBNC S2A VSS  sg13_hv_nmos w=10u  l=1u
+xbpcd   VBPC VBPC VDD VDD  sg13_hv_pmos w=5u   l=4u     ; weak diode sets the source Vsd 0.1 V over Vdsat at slow_cold
+
+* ---- VB generator
+xvs1    VS1  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u     ; five source units give 25 uA
+xvs2    VS2  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u
+xvs3    VS3  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u
+xvs4    VS4  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u
+xvs5    VS5  VBP  VDD VDD  sg13_hv_pmos w=10u  l=4u
+xvc1    VB   VBPC VS1 VDD  sg13_hv_pmos w=10u  l=1u
+xvc2    VB   VBPC VS2 VDD  sg13_hv_pmos w=10u  l=1u
+xvc3    VB   VBPC VS3 VDD  sg13_hv_pmos w=10u  l=1u
+xvc4    VB   VBPC VS4 VDD  sg13_hv_pmos w=10u  l=1u
+xvc5    VB   VBPC VS5 VDD  sg13_hv_pmos w=10u  l=1u
+xvm1    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10   ; copy of M1, group for group
+xvm2    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm3    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm4    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm5    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm6    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm7    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm8    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xrv1    VBS  VR1  VSS      rppd w=2u l=30u              ; seven units, 28 kohm
+xrv2    VR1  VR2  VSS      rppd w=2u l=30u
+xrv3    VR2  VR3  VSS      rppd w=2u l=30u
+xrv4    VR3  VR4  VSS      rppd w=2u l=30u
+xrv5    VR4  VR5  VSS      rppd w=2u l=30u
+xrv6    VR5  VR6  VSS      rppd w=2u l=30u
+xrv7    VR6  VSS  VSS      rppd w=2u l=30u
+xcv1    VB   VSS           cap_cmim w=41u l=41u         ; four 2.5 pF units, 10 pF
+xcv2    VB   VSS           cap_cmim w=41u l=41u
+xcv3    VB   VSS           cap_cmim w=41u l=41u
+xcv4    VB   VSS           cap_cmim w=41u l=41u
+
+* ---- line decoupling
+xcbn    VBN  VSS           cap_cmim w=26u l=26u         ; 1 pF
+xcbp    VBP  VDD           cap_cmim w=26u l=26u         ; 1 pF, referred to VDD
+
+* ---- power-down switches
+xoffp   VP   ENI  VDD VDD  sg13_hv_pmos w=2u   l=0.5u
+xoffpc  VPC  ENI  VDD VDD  sg13_hv_pmos w=2u   l=0.5u
+xoffgn  VGN  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
+xoffnc  VNC  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
+xoffbn  VBN  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
+xoffbnc VBNC ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
+xoffbp  VBP  ENI  VDD VDD  sg13_hv_pmos w=2u   l=0.5u
+xoffbpc VBPC ENI  VDD VDD  sg13_hv_pmos w=2u   l=0.5u
+xoffvb  VB   ENB  VSS VSS  sg13_hv_nmos w=4u   l=0.5u   ; discharges 34 pF on VB and the channels
+
+* ---- wire loads (estimated, removed when extracted)
+cw_vdd   VDD  VSS  10f
+cw_en    EN   VSS  10f
+cw_eni   ENI  VSS  20f
+cw_enb   ENB  VSS  10f
+cw_vbn   VBN  VSS  15f
+cw_vbnc  VBNC VSS  15f
+cw_vbp   VBP  VSS  15f
+cw_vbpc  VBPC VSS  15f
+cw_vb    VB   VSS  20f
+cw_vbs   VBS  VSS  5f
+cw_vp    VP   VSS  8f
+cw_vpc   VPC  VSS  5f
+cw_vnc   VNC  VSS  5f
+cw_vgn   VGN  VSS  8f
+cw_kd    KD   VSS  5f
+cw_kres  KRES VSS  3f
+cw_run   RUN  VSS  3f
+
+.ends bias

@@ -1,0 +1,88 @@
+=====================
+Birdet design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work, by hand calculation from the requirements and the plan, and changed for every finding. A second reading of the plan added the cases C1 to C3. The table below gives each failing case, its severity, the fix and the run or test that covers it. Figures are from the schematic at the corners named, made with ``signoff sim signoff/birdet.toml BENCH --corner CORNER`` on the circuits of the first commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - DR1
+     - An uncascoded beta multiplier moves I_REF by about 10 %/V, so with the 100 us ramp at fast_hot the current is still outside its 1 % band 10 us after VDD passes 3.0 V.
+     - serious
+     - K device and mirror output cascoded, start-up senses the cascoded branch.
+     - supply bench at fast_hot: I_REF changes by 0.019 % from 3.36 to 3.6 V. startup bench at fast_hot, 100 us ramp: 0 us.
+   * - DR2
+     - At slow_cold the supply ends at exactly 3.0 V, so a measured crossing is never found or rests on a float equality.
+     - serious
+     - The crossing is computed from the stimulus, t0 + ramp x 3.0 / vdd, and the final value is the mean over the last microsecond.
+     - startup bench at slow_cold: 8.02 us (1 us ramp) and 0 us (100 us ramp). Tests ``test_startup_supply_ending_at_3v0`` and ``test_startup_record_ending_before_the_ramp_fails``.
+   * - DR3
+     - A PTAT VB drop of 0.55 V at 27 C leaves X at 0.44 to 0.48 V at slow_cold with 0.1 V peak, under the 0.5 V that a cascoded tail needs.
+     - serious
+     - VB drop of 0.70 V at 27 C from a weak-inversion reference, plain diffamp tail.
+     - staircase bench, own rows x_headroom and tail_headroom: X at 0.1 V peak is 0.600 V and the least tail Vds - Vdsat 103 mV at slow_cold (0.922 V and 183 mV at fast_hot).
+   * - DR4
+     - Several lags of similar size in the envelope path leave 12 to 28 mV between a one-pole model and the transistors at 1 MHz AM.
+     - serious
+     - Servo crossover of 15 MHz or more, carrier filter near 40 MHz, R_B C_C at most 40 ns at tt, a fitted diffamp pole in the model.
+     - loop bench, own crossover rows: 18.2 MHz at tt and 16.5 MHz at slow_cold. The model bench is not built yet (pending).
+   * - DR5
+     - Moderate inversion at the peaks and a strong-inversion reference put linearity at 1.7 to 2.2 % at fast_hot.
+     - serious
+     - I1 = I2 = 25 uA, M1 and M2 at 800/0.5 um, weak-inversion reference, C_C of 12 pF in units.
+     - staircase bench: 1.28 % at tt, 0.95 % at slow_cold, 1.76 % at fast_hot.
+   * - DR6
+     - The diffamp input pair's 1 pF with 100 kohm feedback resistors puts a pole inside the loop, for about 35 degrees of margin.
+     - serious
+     - 25 kohm resistors with C_F across R2 and R4 (R C_F = 12 ns).
+     - loop bench: 72.2, 77.8 and 64.7 degrees at tt, slow_cold and fast_hot.
+   * - DR7
+     - The servo offset reaches ENV multiplied by n, about 1.1 mV.
+     - minor
+     - Servo input pair of 320 um2 per device at L = 2 um.
+     - offset bench at tt: 2.14 mV sigma at 0.1 V peak and 2.27 mV at 0.6 V peak, against 4 mV.
+   * - DR8
+     - The kit draws length and width errors once per instance and cap_cmim per unit area, not as the first offset table assumed.
+     - minor
+     - M1, M2, C_C, C_H, tails and resistors drawn as separate instances.
+     - offset bench, 30 samples at two amplitudes (figures under DR7).
+   * - DR9
+     - By the plan's per-run times CI takes about 40 minutes.
+     - minor
+     - Short records, benches that start from an operating point, the fault aimed at the loop bench.
+     - README section 8 gives each bench's CPU time and the timed CI run.
+   * - DR10
+     - rhigh at res wcs and -40 C makes R_B C_C 0.28 us at slow_cold.
+     - minor
+     - R_B of 3.1 kohm with 12 pF, 58 ns at slow_cold.
+     - step bench at slow_cold prints gate_shift_mv, the mean gate shift from VB 200 ns after the step: 1.5 mV.
+   * - C1
+     - VB charged at 3.1 uA through 224 kohm takes about 40 us to settle, and the start-up figure watched only the reference current.
+     - serious
+     - VB branch at 25 uA through eight M1 units and 27.5 kohm. The start-up figure takes the later of I_REF and VB. No bench presets VB.
+     - startup bench, 1 us ramp: VB settles 6.36, 8.02 and 5.09 us after the crossing at tt, slow_cold and fast_hot.
+   * - C2
+     - A reference stuck at leakage is already inside its own 1 % band, so a dead bias meets the start-up row.
+     - serious
+     - The start-up measurement refuses a final reference current outside 5 to 20 uA, and the own row startup_reference bounds it.
+     - Test ``test_startup_dead_reference_fails``. startup bench: 9.88, 7.78 and 12.47 uA.
+   * - C3
+     - No configuration checks the drawn core or judges offset, systematic ERR and linearity on its extracted netlist.
+     - serious
+     - The drawn core gets a configuration of kind analog with DRC, LVS and its extracted netlist, which judges those three rows.
+     - Not built yet. The rows core_layout and core_extracted in ``signoff/pending`` hold it.
+
+2. Findings during the first cut
+================================
+
+Two faults were found while the circuit was built, each with its own note: the tail sources of the first bias lines sat at the edge of saturation (``doc/tail_headroom.rst``), and the RF_REF servo loop leads in phase at low frequency, which broke the first phase-margin measurement (``doc/loop_phase_lead.rst``).

@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# staircase.py  systematic ERR, linearity and headroom
+# ---------------------------------------------------------------------------
+import argparse
+
+import numpy as np
+
+from measure import linearity, raw, report, windows
+from measure.raw import MeasureError
+
+SIGNALS = ["v(amp_ref)", "v(amp_fb)", "v(env_ref)", "v(env_fb)", "v(err)", "v(vcm)"]
+
+
+def analyse(traces, shortest=0.2e-6):
+    t = traces["scale"]
+    stimulus = np.column_stack([traces["v(amp_ref)"], traces["v(amp_fb)"]])
+    signals = [traces[name] for name in SIGNALS[2:]]
+    margins = sorted(name for name in traces if name.startswith("margin_"))
+    nodes = sorted(name for name in traces if name.startswith("node_"))
+    rows = windows.plateau_levels(t, stimulus, signals + [traces[n] for n in margins + nodes], shortest)
+    rows = [row for row in rows if row[0][0] > 0]
+    if len(rows) < 3:
+        raise MeasureError(f"the staircase has {len(rows)} driven plateaus, fewer than 3")
+    for (reference, feedback), start, _, _ in rows:
+        if abs(reference - feedback) > 1e-9:
+            raise MeasureError(f"the inputs differ on the plateau at {start:.4g} s ({reference:g} and {feedback:g} V)")
+
+    amplitudes = [row[0][0] for row in rows]
+    env_ref, env_fb, err, vcm = (np.array([row[3][k] for row in rows]) for k in range(4))
+    figures = {"sys_mv": float(np.max(np.abs(err - vcm))) * 1e3}
+    figures["lin_ref_pct"], figures["slope_ref"] = linearity.deviation_pct(amplitudes, env_ref)
+    figures["lin_fb_pct"], figures["slope_fb"] = linearity.deviation_pct(amplitudes, env_fb)
+
+    # headroom at the smallest and largest amplitude
+    ends = [rows[int(np.argmin(amplitudes))], rows[int(np.argmax(amplitudes))]]
+    extra = [[row[3][4 + k] for row in ends] for k in range(len(margins) + len(nodes))]
+    if margins:
+        figures["tail_margin_mv"] = min(min(values) for values in extra[:len(margins)]) * 1e3
+    levels = dict(zip(nodes, extra[len(margins):]))
+    holds = [min(values) for name, values in levels.items() if name.startswith("node_x")]
+    if holds:
+        figures["x_min_v"] = min(holds)
+    if "node_vb" in levels:
+        figures["vb_v"] = levels["node_vb"][0]
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="measure.staircase")
+    parser.add_argument("raw")
+    arguments = parser.parse_args(argv)
+    traces = raw.load(arguments.raw, SIGNALS, prefixes=("margin_", "node_"))
+    return analyse(traces)
+
+
+if __name__ == "__main__":
+    report.run(main)

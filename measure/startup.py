@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------------------
+# startup.py  bias start-up time
+# ---------------------------------------------------------------------------
+import argparse
+
+from measure import dynamics, raw, report
+from measure.raw import MeasureError
+
+# a working reference lies well inside this window at every corner
+CURRENT_WINDOW = (5e-6, 20e-6)
+
+
+def analyse(traces, crossing, ramp_end, window=1e-6):
+    t = traces["scale"]
+    iref_time, iref = dynamics.startup(t, traces["iref"], crossing, ramp_end, window)
+    if not CURRENT_WINDOW[0] <= iref <= CURRENT_WINDOW[1]:
+        raise MeasureError(f"the reference current ends at {iref * 1e6:.4g} uA, outside "
+                           f"{CURRENT_WINDOW[0] * 1e6:g} to {CURRENT_WINDOW[1] * 1e6:g} uA, so the bias did not start")
+    vb_time, vb = dynamics.startup(t, traces["vb"], crossing, ramp_end, window)
+    return {"startup_us": max(iref_time, vb_time) * 1e6, "iref_us": iref_time * 1e6, "vb_us": vb_time * 1e6,
+            "iref_ua": iref * 1e6, "vb_v": vb}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="measure.startup")
+    parser.add_argument("raw")
+    parser.add_argument("--start-us", type=float, required=True, help="instant the supply ramp or EN edge begins")
+    parser.add_argument("--ramp-us", type=float, default=0.0, help="supply ramp from 0 to --vdd; 0 for an EN edge")
+    parser.add_argument("--vdd", type=float, help="supply at the end of the ramp")
+    arguments = parser.parse_args(argv)
+    start, ramp = arguments.start_us * 1e-6, arguments.ramp_us * 1e-6
+    if ramp > 0:
+        if arguments.vdd is None:
+            raise MeasureError("a supply ramp needs --vdd")
+        crossing = dynamics.supply_crossing(start, ramp, arguments.vdd)
+    else:
+        crossing = start
+    return analyse(raw.load(arguments.raw, ["iref", "vb"]), crossing, start + ramp)
+
+
+if __name__ == "__main__":
+    report.run(main)

@@ -1,0 +1,105 @@
+# ---------------------------------------------------------------------------
+# test_dynamics.py  settling, ripple and start-up on known signals
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import dynamics, raw, startup, step
+from measure.raw import MeasureError
+
+TAU = 100e-9
+
+
+def test_rc_step_settles_in_tau_ln100(ngspice):
+    traces = raw.load(ngspice("rc_step.cir", "rawfile")["rawfile"], ["v(amp_ref)", "v(err)"])
+    figures = step.analyse(traces)
+    assert figures["settle_us"] == pytest.approx(TAU * np.log(100) * 1e6, rel=0.02)
+    assert figures["step_mv"] == pytest.approx(500, rel=1e-3)
+    assert figures["ripple_mvpp"] < 0.1
+
+
+def synthetic_step(sign=1.0, ripple=0.0, stop=2e-6):
+    t = np.arange(0, stop, 0.2e-9)
+    step_time = 0.5e-6
+    amp = np.where(t < step_time, 0.1, 0.6)
+    err = 1.5 + sign * 0.5 * np.where(t < step_time, 0, 1 - np.exp(-(t - step_time) / TAU))
+    err = err + ripple / 2 * np.sin(2 * np.pi * 835e6 * t)
+    return {"scale": t, "v(amp_ref)": amp, "v(err)": err}
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_falling_step_settles_alike(sign):
+    figures = step.analyse(synthetic_step(sign))
+    assert figures["settle_us"] == pytest.approx(TAU * np.log(100) * 1e6, rel=0.01)
+    assert figures["step_mv"] == pytest.approx(sign * 500, rel=1e-3)
+
+
+def test_ripple_is_peak_to_peak():
+    figures = step.analyse(synthetic_step(ripple=3e-3))
+    assert figures["ripple_mvpp"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_step_record_too_short_fails():
+    with pytest.raises(MeasureError):
+        step.analyse(synthetic_step(stop=0.8e-6))
+
+
+def test_supply_crossing_from_stimulus():
+    assert dynamics.supply_crossing(1e-6, 100e-6, 3.6) == pytest.approx(1e-6 + 100e-6 * 3.0 / 3.6)
+    # a supply that ends exactly at 3.0 V reaches it at the end of its ramp
+    assert dynamics.supply_crossing(1e-6, 100e-6, 3.0) == pytest.approx(101e-6)
+    with pytest.raises(MeasureError):
+        dynamics.supply_crossing(1e-6, 100e-6, 2.9)
+
+
+def bias_start(delay_iref, delay_vb, final=10e-6, stop=20e-6, tau=0.5e-6):
+    """Reference current and VB that rise exponentially after their delays from t = 0."""
+    t = np.arange(0, stop, 5e-9)
+
+    def rise(delay, level):
+        return np.where(t < delay, 0.0, level * (1 - np.exp(-(t - delay) / tau)))
+
+    return {"scale": t, "iref": rise(delay_iref, final), "vb": rise(delay_vb, 1.4)}
+
+
+def test_startup_time_known():
+    # 1% band: delay + tau ln(100) after t = 0, the crossing
+    figures = startup.analyse(bias_start(1e-6, 1e-6), crossing=0.0, ramp_end=0.0)
+    assert figures["startup_us"] == pytest.approx(1 + 0.5 * np.log(100), rel=0.01)
+    assert figures["iref_ua"] == pytest.approx(10, rel=1e-3)
+
+
+@pytest.mark.parametrize("delays", [(1e-6, 4e-6), (4e-6, 1e-6)])
+def test_startup_takes_the_later_of_iref_and_vb(delays):
+    figures = startup.analyse(bias_start(*delays), crossing=0.0, ramp_end=0.0)
+    assert figures["startup_us"] == pytest.approx(4 + 0.5 * np.log(100), rel=0.01)
+
+
+def test_startup_floors_at_zero():
+    figures = startup.analyse(bias_start(0, 0), crossing=8e-6, ramp_end=8e-6)
+    assert figures["startup_us"] == 0
+
+
+def test_startup_supply_ending_at_3v0():
+    crossing = dynamics.supply_crossing(2e-6, 1e-6, 3.0)
+    figures = startup.analyse(bias_start(3e-6, 3e-6), crossing, ramp_end=3e-6)
+    assert figures["startup_us"] == pytest.approx(0.5 * np.log(100), rel=0.01)
+
+
+def test_startup_record_ending_before_the_ramp_fails():
+    with pytest.raises(MeasureError, match="before the ramp ends"):
+        startup.analyse(bias_start(1e-6, 1e-6, stop=20e-6), crossing=15e-6, ramp_end=25e-6)
+
+
+def test_startup_dead_reference_fails():
+    # a reference stuck at leakage settles at once, and must still fail
+    traces = bias_start(0, 0, final=50e-9)
+    with pytest.raises(MeasureError, match="did not start"):
+        startup.analyse(traces, crossing=1e-6, ramp_end=1e-6)
+
+
+def test_startup_still_moving_fails():
+    traces = bias_start(0, 0)
+    traces["iref"] = 10e-6 * traces["scale"] / traces["scale"][-1]
+    with pytest.raises(MeasureError, match="still"):
+        startup.analyse(traces, crossing=0.0, ramp_end=0.0)

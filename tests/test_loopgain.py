@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# test_loopgain.py  double-injection loop gain on a known loop
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import loopgain, raw
+from measure.raw import MeasureError
+
+DC_GAIN = 100 * 1000 * 10000 / 11000 * 1e-3
+POLES = (2 * np.pi * 1e6, 1 / (1000 * 10000 / 11000 * 7.957747e-12))
+
+
+def known_loop(frequency):
+    s = 2j * np.pi * frequency
+    return DC_GAIN / ((1 + s / POLES[0]) * (1 + s / POLES[1]))
+
+
+def expected_margins():
+    frequency = np.logspace(5, 9, 400001)
+    gain = known_loop(frequency)
+    k = np.argmin(np.abs(np.abs(gain) - 1))
+    return frequency[k], 180 + np.degrees(np.angle(gain[k]))
+
+
+def test_probe_recovers_the_known_loop(ngspice):
+    paths = ngspice("two_pole_loop.cir", "rawv", "rawi")
+    voltage_run = raw.load(paths["rawv"], ["driver", "load"])
+    current_run = raw.load(paths["rawi"], ["probe"])
+    gain = loopgain.double_injection(voltage_run["driver"], voltage_run["load"], current_run["probe"])
+    assert np.allclose(gain, known_loop(voltage_run["scale"]), rtol=1e-3)
+
+    crossover, margin = loopgain.margins(voltage_run["scale"], gain)
+    expected_crossover, expected_margin = expected_margins()
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+
+
+def test_margins_of_an_analytic_loop():
+    frequency = np.logspace(3, 9, 601)
+    crossover, margin = loopgain.margins(frequency, known_loop(frequency))
+    expected_crossover, expected_margin = expected_margins()
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+@pytest.mark.parametrize("phases, expected", [
+    ([0, -20, -40, -60, -150, -170], (75.0, 4.472e6)),
+    ([0, -20, -140, -60, -40, -170], (180 - 20 - 120 * np.log(10) / np.log(20), 1e5 * 10 ** (np.log(10) / np.log(20)))),
+])
+def test_worst_of_two_crossings(phases, expected):
+    # the gain falls through 1, rises to 2 and falls through 1 again; either crossing can be the worse
+    frequency = np.array([1e3, 1e5, 1e6, 2e6, 1e7, 1e8])
+    magnitude = np.array([100, 10, 0.5, 2, 0.5, 0.01])
+    crossover, margin = loopgain.margins(frequency, magnitude * np.exp(1j * np.radians(phases)))
+    assert margin == pytest.approx(expected[0], abs=0.01)
+    assert crossover == pytest.approx(expected[1], rel=1e-3)
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        loopgain.margins(frequency, -known_loop(frequency))
+
+
+def test_gain_below_one_fails():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasureError):
+        loopgain.margins(frequency, known_loop(frequency) / 1000)
+
+
+def test_leading_phase_is_taken_modulo_360():
+    # a loop with a right-half-plane pole leads by 180 degrees before it falls through 1
+    frequency = np.array([10, 1e3, 1e5, 1e7, 2e7])
+    magnitude = np.array([1e4, 1e3, 100, 2, 0.5])
+    phases = np.array([0, 90, 180, 250, 255])
+    _, margin = loopgain.margins(frequency, magnitude * np.exp(1j * np.radians(phases)))
+    assert margin == pytest.approx(180 - 107.5, abs=0.01)
