@@ -50,7 +50,7 @@ The plan was reviewed before any design work, by hand calculation from the requi
      - The servo offset reaches ENV multiplied by n, about 1.1 mV.
      - minor
      - Servo input pair of 320 um2 per device at L = 2 um.
-     - offset bench at tt: 2.14 mV sigma at 0.1 V peak and 2.27 mV at 0.6 V peak, against 4 mV.
+     - offset bench at tt: 2.15 mV sigma at 0.1 V peak and 2.28 mV at 0.6 V peak, against 4 mV.
    * - DR8
      - The kit draws length and width errors once per instance and cap_cmim per unit area, not as the first offset table assumed.
      - minor
@@ -65,7 +65,7 @@ The plan was reviewed before any design work, by hand calculation from the requi
      - rhigh at res wcs and -40 C makes R_B C_C 0.28 us at slow_cold.
      - minor
      - R_B of 3.1 kohm with 12 pF, 58 ns at slow_cold.
-     - step bench at slow_cold prints gate_shift_mv, the mean gate shift from VB 200 ns after the step: 1.5 mV.
+     - step bench at slow_cold prints gate_shift_mv, the mean gate shift from VB 200 ns after the step: 2.5 mV.
    * - C1
      - VB charged at 3.1 uA through 224 kohm takes about 40 us to settle, and the start-up figure watched only the reference current.
      - serious

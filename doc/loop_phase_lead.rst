@@ -15,4 +15,4 @@ A phase that leads while the magnitude falls marks a pole in the right half plan
 3. Fix
 ======
 
-The phase margin is now the distance of the phase from -180 degrees at the worst crossing, taken modulo 360 (``measure/loopgain.py``, test ``test_leading_phase_is_taken_modulo_360``). The closed circuit is stable, as the step and function benches show at the three corners with 0.1 us settling and no ringing. The loop crosses the negative real axis at a gain of about 250 near 100 kHz, so a gain loss of that size would make it unstable. That gain margin is not yet a row, and the cause of the pole stays open in ``signoff/pending`` until it is traced.
+The phase margin is now the distance of the phase from -180 degrees at the worst crossing, taken modulo 360 (``measure/loopgain.py``, test ``test_leading_phase_is_taken_modulo_360``). The closed circuit is stable at the three corners: after the 0.1 to 0.6 V step, ERR settles in 0.08 to 0.12 us with an overshoot of 2 to 6 % of the step (step bench). The loop crosses the negative real axis at a gain of about 250 near 100 kHz, so a gain loss of that size would make it unstable. That gain margin is not yet a row, and the cause of the pole stays open in ``signoff/pending`` until it is traced.

@@ -44,13 +44,14 @@ def test_staircase_worst_channel_and_worst_err(order):
     assert figures["lin_fb_pct" if order == 1 else "lin_ref_pct"] == pytest.approx(0, abs=1e-6)
 
 
-def test_staircase_margins_take_the_worst_end():
+@pytest.mark.parametrize("lower", ["ref", "fb"])
+def test_staircase_margins_take_the_worst_end(lower):
     traces = staircase_traces(lambda a: 1.4 + a, lambda a: 1.4 + a, [0] * 6)
     amp = traces["v(amp_ref)"]
     traces["margin_a"] = 0.2 - 0.1 * amp
     traces["margin_b"] = 0.05 + 0.2 * amp
-    traces["node_x_ref"] = 0.5 + amp / 1.3
-    traces["node_x_fb"] = 0.49 + amp / 1.3
+    traces["node_x_ref"] = (0.49 if lower == "ref" else 0.5) + amp / 1.3
+    traces["node_x_fb"] = (0.49 if lower == "fb" else 0.5) + amp / 1.3
     traces["node_vb"] = 1.4 - 0.01 * amp
     figures = staircase.analyse(traces)
     assert figures["tail_margin_mv"] == pytest.approx(70, rel=1e-6)
