@@ -7,10 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= function
 CORNER  ?= tt
 RUNS    ?= build/signoff/birdet
+GDS     := build/gds/core.gds
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run sim test pytest signoff plots clean
+.PHONY: all setup run sim test pytest signoff layout plots clean
 
 all: run
 
@@ -30,13 +33,20 @@ run: setup
 sim: setup
 	signoff sim signoff/birdet.toml $(BENCH) --corner $(CORNER)
 
+# ---- drawn core, built from its script
+layout: $(GDS)
+
+$(GDS): layout/core.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) layout/core.py $@
+
 # ---- measurement tests, then every sign-off configuration whole
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -16,8 +16,9 @@ xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 .control
 save v(err) v(vcm)
 * The inputs are equal, so both channels see the same time steps and the
-* offset does not depend on the step size.
-tran 100p 0.6u
+* offset does not depend on the step size. In two samples at tt and 0.6 V
+* peak ERR stayed within 0.02 mV of its 0.6 us value from 0.2 us on.
+tran 100p 0.3u
 let offset = (v(err) - v(vcm)) * 1000
-meas tran err_mv avg offset from=0.4u to=0.6u
+meas tran err_mv avg offset from=0.2u to=0.3u
 .endc

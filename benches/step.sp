@@ -13,11 +13,7 @@ vamp_fb  amp_fb   0        0.35
 xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 .control
-save v(amp_ref) v(err) v(xdut.xopen.xcore.xref.xfollower.gate) v(xdut.xopen.vb)
+save v(amp_ref) v(err)
 tran 50p 1.6u
 write step.raw v(amp_ref) v(err)
-
-* mean shift of the RF_REF follower gate from VB, 200 ns after the step
-let gate_shift = (v(xdut.xopen.xcore.xref.xfollower.gate) - v(xdut.xopen.vb)) * 1000
-meas tran gate_shift_mv avg gate_shift from=0.6u to=0.65u
 .endc

@@ -2,7 +2,7 @@
 * bias.sp  beta-multiplier reference and bias lines
 * ---------------------------------------------------------------------------
 
-.subckt bias VDD VSS EN ENI VBN VBNC VBP VBPC VB
+.subckt bias VDD VSS EN ENI VBN VBNC VBP VBPC VB VBND
 
 * ---- enable buffer
 xinv1n  ENB  EN   VSS VSS  sg13_hv_nmos w=1u   l=1u     ; ratio 1:4 puts the trip near VDD/2
@@ -34,14 +34,19 @@ xnb8    KD   VGN  KRES VSS sg13_hv_nmos w=50u  l=1u
 xrref   KRES VSS  VSS      rppd w=2u l=32.7u            ; 4.28 kohm nominal, I_REF = V(KRES)/4.28k
 
 * ---- start-up
-* RUN is charged by a copy of the K branch and only discharged by ENB, so the
-* injector stays off with no standing current once the core has started.
+* RUN is charged by a copy of the K branch and discharged by ENB or by a weak
+* always-on pull-down that the running core overpowers. If the core dies with
+* the supply held, RUN falls and the injector turns on again.
 * The 0.2 pF on RUN is needed because junction coupling otherwise lifts RUN
 * with a fast VDD ramp and starves the injector before the core conducts.
-xsus    RUN  VP   VDD VDD  sg13_hv_pmos w=2u   l=2u     ; small copy senses the K branch
+xsus    RUN  VP   VDD VDD  sg13_hv_pmos w=2u   l=2u     ; small copy senses the K branch, 0.36 uA at slow_cold
 xsue    INJ  ENB  VDD VDD  sg13_hv_pmos w=2u   l=1u
 xsui    VNC  RUN  INJ VDD  sg13_hv_pmos w=2u   l=2u     ; injector into the diode stack
 xsur    RUN  ENB  VSS VSS  sg13_hv_nmos w=1u   l=1u     ; re-arms while disabled
+xsup1   PD1  VSS  RUN VDD  sg13_hv_pmos w=0.5u l=60u    ; 240 um of PMOS in series sinks 0.17 to 0.20 uA,
+xsup2   PD2  VSS  PD1 VDD  sg13_hv_pmos w=0.5u l=60u    ; under half the sense copy, so RUN falls
+xsup3   PD3  VSS  PD2 VDD  sg13_hv_pmos w=0.5u l=60u    ; once I_REF drops below about 4 uA
+xsup4   VSS  VSS  PD3 VDD  sg13_hv_pmos w=0.5u l=60u
 xsuc    RUN  VSS           cap_cmim w=12u l=12u         ; 0.2 pF against ramp coupling
 
 * ---- VBN line
@@ -52,6 +57,18 @@ xbnc1   VBN  VBNC BN1 VSS  sg13_hv_nmos w=10u  l=1u     ; cascode unit
 xbnc2   VBN  VBNC BN1 VSS  sg13_hv_nmos w=10u  l=1u
 xbn1    BN1  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u     ; L=4u: sink unit, 5 uA each
 xbn2    BN1  VBN  VSS VSS  sg13_hv_nmos w=10u  l=4u
+
+* ---- VBND line, the difference amplifier's own
+* ERR swings the drains of the amplifier's output sink. On a shared VBN its
+* gate-drain capacitance would carry ERR through VBP and VB to both follower
+* gates, a positive loop round the RF_REF channel.
+xd1a    D1A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xd1b    D1A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
+xd1c    VBND VPC  D1A VDD  sg13_hv_pmos w=40u  l=1u
+xbdc1   VBND VBNC BD1 VSS  sg13_hv_nmos w=10u  l=1u
+xbdc2   VBND VBNC BD1 VSS  sg13_hv_nmos w=10u  l=1u
+xbd1    BD1  VBND VSS VSS  sg13_hv_nmos w=10u  l=4u
+xbd2    BD1  VBND VSS VSS  sg13_hv_nmos w=10u  l=4u
 
 * ---- VBNC line
 xc2a    C2A  VP   VDD VDD  sg13_hv_pmos w=20u  l=2u
@@ -87,14 +104,14 @@ xvc2    VB   VBPC VS2 VDD  sg13_hv_pmos w=10u  l=1u
 xvc3    VB   VBPC VS3 VDD  sg13_hv_pmos w=10u  l=1u
 xvc4    VB   VBPC VS4 VDD  sg13_hv_pmos w=10u  l=1u
 xvc5    VB   VBPC VS5 VDD  sg13_hv_pmos w=10u  l=1u
-xvm1    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10   ; copy of M1, group for group
-xvm2    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
-xvm3    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
-xvm4    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
-xvm5    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
-xvm6    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
-xvm7    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
-xvm8    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=10
+xvm1    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2    ; copy of M1, group for group
+xvm2    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm3    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm4    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm5    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm6    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm7    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm8    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
 xrv1    VBS  VR1  VSS      rppd w=2u l=30u              ; seven units, 28 kohm
 xrv2    VR1  VR2  VSS      rppd w=2u l=30u
 xrv3    VR2  VR3  VSS      rppd w=2u l=30u
@@ -109,6 +126,7 @@ xcv4    VB   VSS           cap_cmim w=41u l=41u
 
 * ---- line decoupling
 xcbn    VBN  VSS           cap_cmim w=26u l=26u         ; 1 pF
+xcbd    VBND VSS           cap_cmim w=26u l=26u
 xcbp    VBP  VDD           cap_cmim w=26u l=26u         ; 1 pF, referred to VDD
 
 * ---- power-down switches
@@ -118,6 +136,7 @@ xoffgn  VGN  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
 xoffnc  VNC  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
 xoffbn  VBN  ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
 xoffbnc VBNC ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
+xoffbd  VBND ENB  VSS VSS  sg13_hv_nmos w=2u   l=0.5u
 xoffbp  VBP  ENI  VDD VDD  sg13_hv_pmos w=2u   l=0.5u
 xoffbpc VBPC ENI  VDD VDD  sg13_hv_pmos w=2u   l=0.5u
 xoffvb  VB   ENB  VSS VSS  sg13_hv_nmos w=4u   l=0.5u   ; discharges 34 pF on VB and the channels
@@ -128,6 +147,7 @@ cw_en    EN   VSS  10f
 cw_eni   ENI  VSS  20f
 cw_enb   ENB  VSS  10f
 cw_vbn   VBN  VSS  15f
+cw_vbnd  VBND VSS  15f
 cw_vbnc  VBNC VSS  15f
 cw_vbp   VBP  VSS  15f
 cw_vbpc  VBPC VSS  15f
@@ -138,7 +158,12 @@ cw_vpc   VPC  VSS  5f
 cw_vnc   VNC  VSS  5f
 cw_vgn   VGN  VSS  8f
 cw_kd    KD   VSS  5f
+cw_d1a   D1A  VSS  3f
+cw_bd1   BD1  VSS  3f
 cw_kres  KRES VSS  3f
 cw_run   RUN  VSS  3f
+cw_pd1   PD1  VSS  2f
+cw_pd2   PD2  VSS  2f
+cw_pd3   PD3  VSS  2f
 
 .ends bias

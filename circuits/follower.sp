@@ -4,28 +4,31 @@
 .subckt follower VDD VSS RF VB VBN VBNC X XF
 
 * ---- coupling capacitor, 6 x 2 pF
-* 2 pF units: C_C of 12 pF averages plate mismatch over six draws
-xcc1  RF     gate   cap_cmim  w=36.5u  l=36.5u
-xcc2  RF     gate   cap_cmim  w=36.5u  l=36.5u
-xcc3  RF     gate   cap_cmim  w=36.5u  l=36.5u
-xcc4  RF     gate   cap_cmim  w=36.5u  l=36.5u
-xcc5  RF     gate   cap_cmim  w=36.5u  l=36.5u
-xcc6  RF     gate   cap_cmim  w=36.5u  l=36.5u
+* 2 pF units: C_C of 12 pF averages plate mismatch over six draws.
+* The top plate is on the gate, so the bottom plate's substrate
+* capacitance loads the 50 ohm source and not the gate.
+xcc1  gate   RF     cap_cmim  w=36.5u  l=36.5u
+xcc2  gate   RF     cap_cmim  w=36.5u  l=36.5u
+xcc3  gate   RF     cap_cmim  w=36.5u  l=36.5u
+xcc4  gate   RF     cap_cmim  w=36.5u  l=36.5u
+xcc5  gate   RF     cap_cmim  w=36.5u  l=36.5u
+xcc6  gate   RF     cap_cmim  w=36.5u  l=36.5u
 
 * ---- gate bias
 * 3.1 kohm: R_B C_C is 37 ns at tt and 59 ns at slow_cold
 xrb   gate   VB     VSS    rhigh  w=2u  l=4.2u  b=0
 
 * ---- follower M1, 8 finger groups
-* 800/0.5 um: weak inversion at 25 uA keeps the peak law close to exponential
-xm1   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm2   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm3   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm4   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm5   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm6   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm7   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
-xm8   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=10
+* 800/0.5 um: weak inversion at 25 uA keeps the peak law close to exponential.
+* Two 50 um fingers a group keep the extracted device count low.
+xm1   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm2   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm3   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm4   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm5   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm6   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm7   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
+xm8   VDD    gate   X      VSS    sg13_hv_nmos  w=100u  l=0.5u  ng=2
 
 * ---- hold capacitor, 4 x 1 pF
 * 4 pF: carrier droop I1 T / C_H near 7.5 mV
@@ -52,15 +55,5 @@ xtc5  X      VBNC   tail   VSS    sg13_hv_nmos  w=10u  l=1u
 xrf   X      XF     VSS    rppd   w=2u  l=12u  b=0
 xcf1  XF     VSS    cap_cmim  w=25.8u  l=25.8u
 xcf2  XF     VSS    cap_cmim  w=25.8u  l=25.8u
-
-* ---- wire loads (estimated, removed when extracted)
-cw_rf    RF     VSS  20f
-cw_gate  gate   VSS  30f
-cw_x     X      VSS  40f
-cw_xf    XF     VSS  10f
-cw_tail  tail   VSS  10f
-cw_vb    VB     VSS  10f
-cw_vbn   VBN    VSS  10f
-cw_vbnc  VBNC   VSS  10f
 
 .ends follower

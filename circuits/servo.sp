@@ -36,14 +36,4 @@ xld   OUT    VBP    VDD    VDD    sg13_hv_pmos  w=200u  l=4u
 xcc   zc     OUT    cap_cmim  w=30u  l=30u          ; 1.35 pF: crossover near 18 MHz at tt
 xrz   o1     zc     VSS    rppd   w=2u  l=60u  b=0  ; 7.8 kohm
 
-* ---- wire loads (estimated, removed when extracted)
-cw_inp   INP    VSS  20f
-cw_inn   INN    VSS  20f
-cw_out   OUT    VSS  20f
-cw_o1    o1     VSS  10f
-cw_d1    d1     VSS  10f
-cw_tail  tail   VSS  10f
-cw_vbp   VBP    VSS  10f
-cw_vbpc  VBPC   VSS  10f
-
 .ends servo

@@ -5,14 +5,16 @@ Phase lead in the RF_REF servo loop
 1. Failure
 ==========
 
-The first loop run at tt printed a phase margin of 435 degrees for the RF_REF servo loop, while the RF_FB loop, built from the same cells, gave 76 degrees. The double-injection loop gain of the RF_REF loop starts at 0 degrees at 10 Hz, leads to +150 degrees near 40 kHz with its magnitude falling, and then follows the RF_FB loop to a crossover at 18 MHz with -105 degrees.
+The first loop run at tt printed a phase margin of 435 degrees for the RF_REF servo loop, while the RF_FB loop, built from the same cells, gave 76 degrees. The double-injection loop gain of the RF_REF loop started at 0 degrees at 10 Hz, led to +150 degrees near 40 kHz with its magnitude falling, and then followed the RF_FB loop to a crossover at 18 MHz. A phase that leads while the magnitude falls marks a pole in the right half plane of the opened loop. The first fix took the margin modulo 360, which hid the pole instead of removing it.
 
 2. Cause
 ========
 
-A phase that leads while the magnitude falls marks a pole in the right half plane of the opened loop. The measurement unwrapped the phase from 10 Hz and so added 360 degrees at crossover. The pole comes with the difference amplifier's non-inverting input on ENV_REF: it goes away when ENV_REF is loaded by a plain 50 kohm to VCM in place of the difference amplifier, and it stays when the amplifier's other input is held by an ideal source. Its mechanism inside the amplifier was not traced further.
+ERR swings the drains of the difference amplifier's 160 uA output sink. The sink's gates sat on the VBN line that also biased the channels' tails and, through the VBP and VBPC lines, the VB generator. The sink's gate-drain capacitance therefore moved VBN with ERR, and VB carried the disturbance to R_B and both follower gates. Round the RF_REF channel, whose envelope drives ERR with a positive sign, this closes a positive loop, so the opened RF_REF servo loop showed a right-half-plane pole near 42 kHz. The closed circuit stayed stable because VB reaches both channels alike.
 
 3. Fix
 ======
 
-The phase margin is now the distance of the phase from -180 degrees at the worst crossing, taken modulo 360 (``measure/loopgain.py``, test ``test_leading_phase_is_taken_modulo_360``). The closed circuit is stable at the three corners: after the 0.1 to 0.6 V step, ERR settles in 0.08 to 0.12 us with an overshoot of 2 to 6 % of the step (step bench). The loop crosses the negative real axis at a gain of about 250 near 100 kHz, so a gain loss of that size would make it unstable. That gain margin is not yet a row, and the cause of the pole stays open in ``signoff/pending`` until it is traced.
+The difference amplifier now has a VBN line of its own in the bias block (VBND: its own mirror copy of the reference, cascoded diode and 1 pF decoupling), which costs 10 uA. The phase-margin measurement again refuses a loop whose phase rises more than 45 degrees above its low-frequency value before the last unity-gain crossing (``measure/loopgain.py``, test ``test_leading_phase_fails``), and each loop's gain margin is now an own row of at least 10 dB.
+
+After the fix the RF_REF loop gain at tt is 1680 at -83 degrees at 10 kHz, like the RF_FB loop's 1640 at -80 degrees, and its phase never rises above its value at 10 Hz. The phase margins are 75.5, 76.3 and 72.3 degrees and the gain margins 14.1, 14.1 and 14.0 dB for the RF_REF, RF_FB and difference amplifier loops (``signoff sim signoff/birdet.toml loop --corner tt``, schematic).

@@ -51,13 +51,15 @@ def supply_crossing(start, ramp, vdd, level=3.0):
     return start + ramp * level / vdd
 
 
-def startup(t, y, crossing, ramp_end, window=1e-6, fraction=0.01):
+def startup(t, y, crossing, ramp_end, window=1e-6, fraction=0.01, band=None):
     """Time from `crossing` to the last exit of y from the band about its mean over the last `window`,
-    floored at 0, and that mean."""
+    floored at 0, and that mean. The band is `fraction` of the mean unless `band` gives it in the signal's unit."""
     if t[-1] < ramp_end + window:
         raise MeasureError(f"the record stops at {t[-1]:.4g} s, before the ramp ends at {ramp_end:.4g} s plus the final window")
     final = mean(t, y, t[-1] - window, t[-1])
-    settled = last_exit(t, y, final, fraction * abs(final), crossing)
+    if band is None:
+        band = fraction * abs(final)
+    settled = last_exit(t, y, final, band, crossing)
     if settled > t[-1] - window:
         raise MeasureError(f"the signal is still moving in the last {window * 1e6:g} us of the record")
     return max(0.0, settled - crossing), final

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# loop.py  phase margins of the servo and difference amplifier loops
+# loop.py  margins of the servo and difference amplifier loops
 # ---------------------------------------------------------------------------
 import argparse
 from pathlib import Path
@@ -23,6 +23,7 @@ def analyse(folder):
         crossover, margin = loopgain.margins(voltage_run["scale"], gain)
         figures[f"pm_{name}_deg"] = margin
         figures[f"fc_{name}_mhz"] = crossover * 1e-6
+        figures[f"gm_{name}_db"] = loopgain.gain_margin(voltage_run["scale"], gain)
     return figures
 
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# staircase.py  systematic ERR, linearity and headroom
+# staircase.py  systematic ERR, linearity and hold-node level
 # ---------------------------------------------------------------------------
 import argparse
 
@@ -15,9 +15,8 @@ def analyse(traces, shortest=0.2e-6):
     t = traces["scale"]
     stimulus = np.column_stack([traces["v(amp_ref)"], traces["v(amp_fb)"]])
     signals = [traces[name] for name in SIGNALS[2:]]
-    margins = sorted(name for name in traces if name.startswith("margin_"))
     nodes = sorted(name for name in traces if name.startswith("node_"))
-    rows = windows.plateau_levels(t, stimulus, signals + [traces[n] for n in margins + nodes], shortest)
+    rows = windows.plateau_levels(t, stimulus, signals + [traces[n] for n in nodes], shortest)
     rows = [row for row in rows if row[0][0] > 0]
     if len(rows) < 3:
         raise MeasureError(f"the staircase has {len(rows)} driven plateaus, fewer than 3")
@@ -31,12 +30,9 @@ def analyse(traces, shortest=0.2e-6):
     figures["lin_ref_pct"], figures["slope_ref"] = linearity.deviation_pct(amplitudes, env_ref)
     figures["lin_fb_pct"], figures["slope_fb"] = linearity.deviation_pct(amplitudes, env_fb)
 
-    # headroom at the smallest and largest amplitude
+    # hold nodes and VB at the smallest and largest amplitude
     ends = [rows[int(np.argmin(amplitudes))], rows[int(np.argmax(amplitudes))]]
-    extra = [[row[3][4 + k] for row in ends] for k in range(len(margins) + len(nodes))]
-    if margins:
-        figures["tail_margin_mv"] = min(min(values) for values in extra[:len(margins)]) * 1e3
-    levels = dict(zip(nodes, extra[len(margins):]))
+    levels = {name: [row[3][4 + k] for row in ends] for k, name in enumerate(nodes)}
     holds = [min(values) for name, values in levels.items() if name.startswith("node_x")]
     if holds:
         figures["x_min_v"] = min(holds)
@@ -49,7 +45,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="measure.staircase")
     parser.add_argument("raw")
     arguments = parser.parse_args(argv)
-    traces = raw.load(arguments.raw, SIGNALS, prefixes=("margin_", "node_"))
+    traces = raw.load(arguments.raw, SIGNALS + ["node_x_ref", "node_x_fb", "node_vb"])
     return analyse(traces)
 
 

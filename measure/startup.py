@@ -9,16 +9,24 @@ from measure.raw import MeasureError
 # a working reference lies well inside this window at every corner
 CURRENT_WINDOW = (5e-6, 20e-6)
 
+# ERR counts as valid once it stays this close to its final value
+ERR_BAND = 5e-3
+
 
 def analyse(traces, crossing, ramp_end, window=1e-6):
+    """Start-up figures of I_REF and VB, and of ERR where the traces hold it."""
     t = traces["scale"]
     iref_time, iref = dynamics.startup(t, traces["iref"], crossing, ramp_end, window)
     if not CURRENT_WINDOW[0] <= iref <= CURRENT_WINDOW[1]:
         raise MeasureError(f"the reference current ends at {iref * 1e6:.4g} uA, outside "
                            f"{CURRENT_WINDOW[0] * 1e6:g} to {CURRENT_WINDOW[1] * 1e6:g} uA, so the bias did not start")
     vb_time, vb = dynamics.startup(t, traces["vb"], crossing, ramp_end, window)
-    return {"startup_us": max(iref_time, vb_time) * 1e6, "iref_us": iref_time * 1e6, "vb_us": vb_time * 1e6,
-            "iref_ua": iref * 1e6, "vb_v": vb}
+    figures = {"startup_us": max(iref_time, vb_time) * 1e6, "iref_us": iref_time * 1e6, "vb_us": vb_time * 1e6,
+               "iref_ua": iref * 1e6, "vb_v": vb}
+    if "err" in traces:
+        err_time, _ = dynamics.startup(t, traces["err"], crossing, ramp_end, window, band=ERR_BAND)
+        figures["err_valid_us"] = err_time * 1e6
+    return figures
 
 
 def main(argv):
@@ -35,7 +43,7 @@ def main(argv):
         crossing = dynamics.supply_crossing(start, ramp, arguments.vdd)
     else:
         crossing = start
-    return analyse(raw.load(arguments.raw, ["iref", "vb"]), crossing, start + ramp)
+    return analyse(raw.load(arguments.raw, ["iref", "vb", "err"]), crossing, start + ramp)
 
 
 if __name__ == "__main__":

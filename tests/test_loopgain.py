@@ -69,10 +69,45 @@ def test_gain_below_one_fails():
         loopgain.margins(frequency, known_loop(frequency) / 1000)
 
 
-def test_leading_phase_is_taken_modulo_360():
+def test_leading_phase_fails():
     # a loop with a right-half-plane pole leads by 180 degrees before it falls through 1
     frequency = np.array([10, 1e3, 1e5, 1e7, 2e7])
     magnitude = np.array([1e4, 1e3, 100, 2, 0.5])
     phases = np.array([0, 90, 180, 250, 255])
-    _, margin = loopgain.margins(frequency, magnitude * np.exp(1j * np.radians(phases)))
-    assert margin == pytest.approx(180 - 107.5, abs=0.01)
+    with pytest.raises(MeasureError, match="right-half-plane pole"):
+        loopgain.margins(frequency, magnitude * np.exp(1j * np.radians(phases)))
+
+
+def three_pole_loop(frequency, dc_gain=100.0, pole=1e6):
+    s = 2j * np.pi * frequency
+    return dc_gain / (1 + s / (2 * np.pi * pole)) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # three equal poles reach -180 degrees at sqrt(3) times the pole, where |T| = dc_gain / 8
+    frequency = np.logspace(3, 9, 6001)
+    margin = loopgain.gain_margin(frequency, three_pole_loop(frequency, dc_gain=2.0))
+    assert margin == pytest.approx(20 * np.log10(8 / 2.0), abs=0.05)
+
+
+def test_gain_margin_negative_when_unstable():
+    frequency = np.logspace(3, 9, 6001)
+    margin = loopgain.gain_margin(frequency, three_pole_loop(frequency, dc_gain=16.0))
+    assert margin == pytest.approx(-20 * np.log10(2), abs=0.05)
+
+
+def test_gain_margin_bounded_at_the_sweep_end():
+    # two poles never reach -180 degrees, so the margin is that at the highest frequency
+    frequency = np.logspace(3, 9, 601)
+    gain = known_loop(frequency)
+    assert loopgain.gain_margin(frequency, gain) == pytest.approx(-20 * np.log10(abs(gain[-1])), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.1), (0.1, 0.5)])
+def test_gain_margin_takes_the_worst_crossing(order):
+    # the phase passes -180 twice (down, back up, down again); either pass can be the worse
+    frequency = np.array([1e3, 1e5, 1e6, 2e6, 1e7, 2e7, 1e8])
+    phases = np.array([0, -90, -170, -190, -170, -190, -200])
+    magnitude = np.array([100, 10, order[0], order[0], order[1], order[1], 0.01])
+    margin = loopgain.gain_margin(frequency, magnitude * np.exp(1j * np.radians(phases)))
+    assert margin == pytest.approx(-20 * np.log10(max(order)), abs=1e-6)

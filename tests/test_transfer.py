@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import function, linearity, staircase
+from measure import function, headroom, linearity, staircase
 from measure.raw import MeasureError
 
 VCM = 1.5
@@ -45,18 +45,44 @@ def test_staircase_worst_channel_and_worst_err(order):
 
 
 @pytest.mark.parametrize("lower", ["ref", "fb"])
-def test_staircase_margins_take_the_worst_end(lower):
+def test_staircase_hold_nodes_take_the_worst_end(lower):
     traces = staircase_traces(lambda a: 1.4 + a, lambda a: 1.4 + a, [0] * 6)
     amp = traces["v(amp_ref)"]
-    traces["margin_a"] = 0.2 - 0.1 * amp
-    traces["margin_b"] = 0.05 + 0.2 * amp
     traces["node_x_ref"] = (0.49 if lower == "ref" else 0.5) + amp / 1.3
     traces["node_x_fb"] = (0.49 if lower == "fb" else 0.5) + amp / 1.3
     traces["node_vb"] = 1.4 - 0.01 * amp
     figures = staircase.analyse(traces)
-    assert figures["tail_margin_mv"] == pytest.approx(70, rel=1e-6)
     assert figures["x_min_v"] == pytest.approx(0.49 + 0.1 / 1.3, rel=1e-6)
     assert figures["vb_v"] == pytest.approx(1.4 - 0.001, rel=1e-6)
+
+
+def headroom_traces(dwell=0.4e-6):
+    t = np.arange(0, 2 * dwell, 0.5e-9)
+    amp = np.where(t < dwell, 0.1, 0.6)
+    return {"scale": t, "v(amp_ref)": amp, "v(amp_fb)": amp.copy()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_the_worst_margin_and_end(order):
+    traces = headroom_traces()
+    amp = traces["v(amp_ref)"]
+    first, second = (0.2 - 0.1 * amp, 0.05 + 0.2 * amp)[::order]
+    traces["margin_a"], traces["margin_b"] = first, second
+    assert headroom.analyse(traces)["tail_margin_mv"] == pytest.approx(70, rel=1e-6)
+
+
+def test_headroom_without_margins_fails():
+    with pytest.raises(MeasureError, match="no margin_"):
+        headroom.analyse(headroom_traces())
+
+
+def test_headroom_single_level_fails():
+    traces = headroom_traces()
+    traces["v(amp_ref)"] = np.full_like(traces["scale"], 0.1)
+    traces["v(amp_fb)"] = traces["v(amp_ref)"].copy()
+    traces["margin_a"] = np.full_like(traces["scale"], 0.1)
+    with pytest.raises(MeasureError, match="not two levels"):
+        headroom.analyse(traces)
 
 
 def test_staircase_unequal_inputs_fail():

@@ -1,0 +1,36 @@
+* Birdet collapse testbench: the bias core forced off for 2 us with the supply held, no RF
+* ---------------------------------------------------------------------------
+* collapse.sp  start-up re-arm after the reference dies
+* ---------------------------------------------------------------------------
+.include fixture.sp
+.include ../circuits/birdet.sp
+
+vsup     vsupply  0        pwl(0 0  1u 0  2u {vdd})
+ren      vsupply  en       1k
+vamp_ref amp_ref  0        0
+vamp_fb  amp_fb   0        0
+
+xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
+
+* ---- forced collapse
+* Switches short both reference diode stacks to their rails from 30 to
+* 32 us, which leaves the beta multiplier in its zero-current state. The
+* post script is told the release at 32 us.
+vforce   force    0        pwl(0 0  30u 0  30.01u 1  32u 1  32.01u 0)
+sgn      xdut.xopen.xbias.vgn  0    force 0  swforce
+snc      xdut.xopen.xbias.vnc  0    force 0  swforce
+sp       xdut.xopen.xbias.vp   vdd  force 0  swforce
+spc      xdut.xopen.xbias.vpc  vdd  force 0  swforce
+.model swforce sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* ---- reference resistor copy, as in the startup bench
+vrcopy   rcopy    0        40m
+xrcopy   rcopy    0   0    rppd w=2u l=32.7u
+
+.control
+save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err)
+tran 10n 60u 0 50n
+let iref = v(xdut.xopen.xbias.kres) * abs(i(vrcopy)) / 40m
+let vb = v(xdut.xopen.vb)
+write collapse.raw iref vb v(err)
+.endc
