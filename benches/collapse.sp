@@ -5,7 +5,7 @@
 .include fixture.sp
 .include ../circuits/birdet.sp
 
-vsup     vsupply  0        pwl(0 0  1u 0  2u {vdd})
+vsup     vsupply  0        {vdd}
 ren      vsupply  en       1k
 vamp_ref amp_ref  0        0
 vamp_fb  amp_fb   0        0
@@ -13,10 +13,10 @@ vamp_fb  amp_fb   0        0
 xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 * ---- forced collapse
-* Switches short both reference diode stacks to their rails from 30 to
-* 32 us, which leaves the beta multiplier in its zero-current state. The
-* post script is told the release at 32 us.
-vforce   force    0        pwl(0 0  30u 0  30.01u 1  32u 1  32.01u 0)
+* Switches short both reference diode stacks to their rails from 10 to
+* 12 us, which leaves the beta multiplier in its zero-current state. The
+* post script is told the release at 12 us.
+vforce   force    0        pwl(0 0  10u 0  10.01u 1  12u 1  12.01u 0)
 sgn      xdut.xopen.xbias.vgn  0    force 0  swforce
 snc      xdut.xopen.xbias.vnc  0    force 0  swforce
 sp       xdut.xopen.xbias.vp   vdd  force 0  swforce
@@ -29,7 +29,7 @@ xrcopy   rcopy    0   0    rppd w=2u l=32.7u
 
 .control
 save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err)
-tran 10n 60u 0 50n
+tran 10n 40u 0 50n
 let iref = v(xdut.xopen.xbias.kres) * abs(i(vrcopy)) / 40m
 let vb = v(xdut.xopen.vb)
 write collapse.raw iref vb v(err)

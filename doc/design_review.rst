@@ -5,7 +5,7 @@ Birdet design review
 1. Findings
 ===========
 
-The plan was reviewed before any design work, by hand calculation from the requirements and the plan, and changed for every finding. A second reading of the plan added the cases C1 to C3. The table below gives each failing case, its severity, the fix and the run or test that covers it. Figures are from the schematic at the corners named, made with ``signoff sim signoff/birdet.toml BENCH --corner CORNER`` on the circuits of the first commit.
+The plan was reviewed before any design work, by hand calculation from the requirements and the plan, and changed for every finding. A second reading of the plan added the cases C1 to C3. The table below gives each failing case, its severity, the fix and the run or test that covers it. Figures are from the schematic at the corners named, made with ``signoff sim signoff/birdet.toml BENCH --corner CORNER`` on the circuits of the first commit. Section 3 holds the findings of the review of the first cut and of the layout step.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +80,69 @@ The plan was reviewed before any design work, by hand calculation from the requi
      - No configuration checks the drawn core or judges offset, systematic ERR and linearity on its extracted netlist.
      - serious
      - The drawn core gets a configuration of kind analog with DRC, LVS and its extracted netlist, which judges those three rows.
-     - Not built yet. The rows core_layout and core_extracted in ``signoff/pending`` hold it.
+     - Built: see DR13. ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match, and every bench of ``signoff/birdet.toml`` that holds the whole circuit simulates the extracted core.
 
 2. Findings during the first cut
 ================================
 
 Two faults were found while the circuit was built, each with its own note: the tail sources of the first bias lines sat at the edge of saturation (``doc/tail_headroom.rst``), and the RF_REF servo loop leads in phase at low frequency, which broke the first phase-margin measurement (``doc/loop_phase_lead.rst``).
+
+3. Review of the first cut and of the layout step
+=================================================
+
+The landed first cut was read as netlists and waveforms, and the plan for the layout step against the sign-off tool's handling of drawn cells. The table below gives each finding with its fix and cover. Figures marked extracted come from ``signoff run signoff/birdet.toml`` and ``signoff run signoff/core.toml`` with the drawn core, whose bias block and difference amplifier stay schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - DR11
+     - ERR swings the drains of the difference amplifier's output sink, whose gate-drain capacitance moved the shared VBN line and, through VBP and VB, both follower gates. The opened RF_REF servo loop had a right-half-plane pole near 42 kHz, which the first phase-margin measurement hid by taking the margin modulo 360.
+     - serious
+     - The difference amplifier has its own VBND line. The measurement refuses a loop that leads by more than 45 degrees, and each loop has a gain-margin row of at least 10 dB (``doc/loop_phase_lead.rst``).
+     - loop bench on the extracted core: phase margins of at least 72.1, 72.9 and 64.8 degrees and gain margins of at least 13.1, 13.1 and 13.1 dB for the RF_REF, RF_FB and difference amplifier loops over the three corners. Test ``test_leading_phase_fails``.
+   * - DR12
+     - The conversion gain at tt had 3.7 % of margin, and C_C's bottom plate was on the gate, so gate wiring could fail function_gain_tt.
+     - serious
+     - C_C's top plate is on the gate and its bottom plate on RF. Each gate's extracted capacitance is an own row of the core configuration.
+     - function bench on the extracted core: 0.783 at tt, above 0.77, so no gain change was made. The gates carry 126.2 and 127.1 fF, over the 100 fF aim (pending with its cause).
+   * - DR13
+     - The drawn cell named core was the closed wrapper, so every extracted row would have run the schematic's core_open.
+     - serious
+     - The open core (replica gates, servo outputs and hold nodes as pins) is the cell core, ``birdet.sp`` straps G to ENV, and every bench of the whole circuit names ``cell = ["core"]``.
+     - ``signoff run signoff/birdet.toml``: every such bench holds the extracted core.
+   * - DR14
+     - The benches' device probes and inner-node probes fail on the flat extracted netlist.
+     - serious
+     - Benches of the whole circuit probe only top-level nets and the core's pins (X_REF and X_FB are pins). Every tail's Vds - Vdsat and the gate shift come from the headroom bench, built from the schematic channels.
+     - staircase bench on the extracted core: X at 0.1 V peak 0.600 V at slow_cold. headroom bench: least tail margin 103 mV at slow_cold.
+   * - DR15
+     - Ten-finger M1 and M2 groups would have made the extracted circuit about 500 devices, and CI about 40 minutes.
+     - serious
+     - M1 and M2 are eight groups of two 50 um fingers each, the offset record is 0.3 us, and crossed corners and long sweeps are make targets outside CI.
+     - The extracted core has 224 devices. README section 8 gives the timed CI run.
+   * - DR16
+     - RUN was discharged only by EN low or a deep supply dip, so a reference that died with the supply held stayed off.
+     - minor
+     - A 0.2 uA always-on pull-down on RUN, which the running core overpowers (``doc/startup_rearm.rst``).
+     - collapse bench: restart after the core is forced off, own row rearm. dip bench: recovery after 1 us dips from 3.0 V, own row dip_recovery.
+   * - DR17
+     - Each extracted finger draws its own length and width error, so the extracted offset reads lower than the schematic's.
+     - minor
+     - Schematic and extracted offsets are reported side by side (``doc/offset_budget.rst``).
+     - offset bench, 30 samples at tt: 1.60 and 1.70 mV at 0.1 and 0.6 V peak on the extracted core.
+   * - DR18
+     - Wire loads inside the drawn core's files fail LVS.
+     - minor
+     - The wire loads of follower, replica, servo, channel and core are removed. The top's stay.
+     - ``signoff run signoff/core.toml``: LVS match.
+   * - DR19
+     - The start-up window used the nominal 4.28 kohm at every corner.
+     - minor
+     - The startup, enable and collapse benches divide V(KRES) by the resistance of a copy of the reference resistor at the run's corner.
+     - startup bench: I_REF 7.17 uA at slow_cold and 13.70 uA at fast_hot (7.78 and 12.47 uA with the nominal resistor).
