@@ -10,10 +10,12 @@ RUNS    ?= build/signoff/birdet
 GDS     := build/gds/core.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+CROSSED := ss_hot_3v0,ff_hot_3v0,ff_cold_3v6,ss_cold_rc_bcs,ff_hot_rc_wcs,sf_cold_3v0,fs_cold_3v0,sf_hot_3v6,fs_hot_3v6
+HOT     := ss_hot_3v0,ff_hot_3v0,ff_hot_rc_wcs,sf_hot_3v6,fs_hot_3v6
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run sim test pytest signoff layout plots clean
+.PHONY: all setup run sim test pytest signoff layout crossed offset-corners offset-sources plots clean
 
 all: run
 
@@ -51,6 +53,17 @@ signoff: setup layout
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# ---- records outside CI: crossed corners, offset at the extremes and by source
+crossed: setup layout
+	signoff sim corners/crossed.toml loop startup headroom --schematic --corner $(CROSSED) -j 3 --out build/crossed/short
+	signoff sim corners/crossed.toml staircase --schematic --corner $(HOT) -j 3 --out build/crossed/staircase
+
+offset-corners: setup layout
+	signoff sim signoff/birdet.toml offset --schematic --corner slow_cold,fast_hot --samples 30 -j 3 --out build/offset_corners
+
+offset-sources: setup
+	$(PYTHON) corners/offset_sources.py --work build/offset_sources
 
 # ---- datasheet plots from the raw files of a run: make plots RUNS="folders"
 plots: setup

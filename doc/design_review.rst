@@ -146,3 +146,8 @@ The landed first cut was read as netlists and waveforms, and the plan for the la
      - minor
      - The startup, enable and collapse benches divide V(KRES) by the resistance of a copy of the reference resistor at the run's corner.
      - startup bench: I_REF 7.17 uA at slow_cold and 13.70 uA at fast_hot (7.78 and 12.47 uA with the nominal resistor).
+   * - X1
+     - The locked corners pair each MOS corner with its supply, temperature and passives in one direction, which can hide a crossing: ss hot at 3.0 V, ff hot at 3.0 V, ff cold at 3.6 V, ss cold with bcs passives, ff hot with wcs passives, and sf and fs at both ends.
+     - minor
+     - None needed: no crossing failed. ``make crossed`` keeps the runs outside CI.
+     - loop, startup and headroom benches at nine crossings and staircase at the five hot ones, schematic (``doc/crossed_corners.rst``): worst figures 15.3 MHz servo crossover (ss_hot_3v0), 98 mV tail margin and 7.12 uA I_REF (fs_cold_3v0), 64.3 degrees difference amplifier phase margin (fs_hot_3v6) and 1.84 % linearity (ff_hot_3v0).

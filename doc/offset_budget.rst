@@ -1,0 +1,133 @@
+==============
+Offset budget
+==============
+
+1. Design
+=========
+
+With equal RF at both inputs, ERR - VCM is the offset. Each channel's envelope is the replica gate M2, which the servo moves until M2's source equals the carrier-filtered hold node X. Any difference between the follower M1 and its replica M2 (threshold, length and width), between their tails I1 and I2, or at the servo's input therefore appears in ENV, and the servo's input offset appears multiplied by n. The difference amplifier adds its own input offset times its noise gain of 2, and its resistor ratio error times ENV - VCM. The channel gain mismatch (C_C units against M1's gate capacitance) scales with the amplitude, so the offset is judged at 0.1 and 0.6 V peak. The architecture (Section 5) budgets 1.57 mV sigma at 0.6 V peak against a limit of 4 mV and a stretch goal of 2 mV.
+
+2. Runs
+=======
+
+Every figure in this note is from the schematic (bias, core and difference amplifier as transistors with estimated wire loads), except the whole-circuit figure of the extracted core in Section 4, which comes from ``signoff run signoff/birdet.toml`` with the drawn core. The schematic runs used a clean export of commit 42bda24, because the working copy was being edited by other work at the same time. The offset testbench records 0.3 us and averages ERR - VCM from 0.2 to 0.3 us, which is the shortened record of that commit. Each statistic is over signoff's 30 fixed-seed samples. A sigma from 30 samples has a standard error of about 13 %.
+
+3. Offset at the locked corners
+===============================
+
+The offset row is judged at tt in CI. The runs at slow_cold and fast_hot are outside CI and show how the spread and the systematic part move at the extremes. The table gives the sigma and mean of ERR - VCM, each made by
+
+``signoff sim signoff/birdet.toml offset --schematic --corner CORNER --samples 30 -j 3 --out FOLDER``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Sigma, 0.1 V peak (mV)
+     - Mean, 0.1 V peak (mV)
+     - Sigma, 0.6 V peak (mV)
+     - Mean, 0.6 V peak (mV)
+     - Limit on sigma
+   * - tt
+     - 1.87
+     - +0.17
+     - 2.00
+     - +0.28
+     - 4 mV, judged in CI
+   * - slow_cold
+     - 1.75
+     - +0.03
+     - 1.85
+     - +0.13
+     - not judged
+   * - fast_hot
+     - 2.03
+     - +0.38
+     - 2.19
+     - +0.50
+     - not judged
+
+Every corner meets the 4 mV limit with margin. The stretch goal of 2 mV is met at slow_cold and missed at fast_hot at both amplitudes, and at tt at 0.6 V peak by 0.003 mV. Sample k uses seed k at every corner, and the samples' offsets at the three corners correlate by 0.97 or more, so the corners can be compared sample by sample. The spread grows by about 17 % from slow_cold to fast_hot. The mean stays at or under 0.5 mV at every corner. At tt it lies within one standard error (sigma over the square root of 30) of the systematic +0.35 mV of the check run in Section 4.
+
+4. Offset by source
+===================
+
+Each source's share was found by switching off the mismatch of every other instance. The kit's device subcircuits take ``mm_ok=0`` for each instance, and ``corners/offset_sources.py`` copies the circuits, testbenches, measurement code and sign-off configuration into a work folder, adds ``mm_ok=0`` to every kit device outside the source under study, and runs
+
+``signoff sim signoff/birdet.toml offset --schematic --corner tt --samples 30 --at amp=0.6 -j 3 --out FOLDER``
+
+in that copy, at tt and 0.6 V peak, where the budget is given. A check run with every instance switched off (3 samples) gave the same ERR in each sample (+0.35 mV, the systematic offset), so the switch removes every draw.
+
+The table gives each source's sigma beside the budget of the architecture (Section 5), with the number of instances in both channels together. The whole-circuit figure is the offset testbench at tt with every source on (Section 3). On the extracted core only the whole circuit was run, and the sources were not broken down there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 18 18 20
+
+   * - Source
+     - Instances
+     - Budget (mV)
+     - Schematic (mV)
+     - Extracted core (mV)
+   * - M1 and M2, follower and replica transistors
+     - 32
+     - 0.7 threshold, 0.23 length and width
+     - 1.47
+     - not run yet
+   * - Servo input pair and mirror
+     - 20
+     - 0.8
+     - 0.91
+     - not run yet
+   * - Follower and replica tails
+     - 40
+     - 0.35
+     - 0.25
+     - not run yet
+   * - C_C and the other capacitors
+     - 30
+     - 0.3 channel gain
+     - 0.01
+     - not run yet
+   * - R_B and the carrier-filter resistor
+     - 4
+     - none
+     - 0.16
+     - not run yet
+   * - Difference amplifier pair and mirror
+     - 10
+     - 1.0
+     - 1.40
+     - not run yet
+   * - Difference amplifier resistors
+     - 16
+     - 0.26
+     - 0.11
+     - not run yet
+   * - Bias block
+     - 105
+     - none
+     - 0.01
+     - not run yet
+   * - Root-sum-square of the parts
+     -
+     - 1.57
+     - 2.24
+     - not run yet
+   * - Whole circuit, every source on
+     - 286
+     - 1.57
+     - 2.00
+     - 1.70
+
+The 29 instances that no source claims were not run on their own: the servo's tail, second stage and zero resistor, and the difference amplifier's tail, output stage, zero resistor and power-down switch. The root-sum-square of the parts (2.24 mV) lies above the whole-circuit figure (2.00 mV) by about one standard error of the summed variances at 30 samples, so the two agree.
+
+5. Findings
+===========
+
+Two sources exceed their budget and together make up most of the offset. M1 and M2 give 1.47 mV against 0.74 mV for their two budget lines together. A DC operating point of one 100/0.5 um instance at 3.1 uA (a hand-run ngspice deck with the tt models, L stepped from 0.500 to 0.503 um) shows its Vgs rising 1.25 mV for a channel 3 nm longer, more than the 0.99 mV sigma of its threshold draw, because L = 0.5 um lies close to the minimum length, where the threshold still rolls off with length. With eight instances a device and four devices, that gives about 0.9 mV at ERR, four times the budget line of 0.23 mV, and 1.1 mV together with the threshold term. The rest lies within the sampling error, or comes from M1's large-signal conduction at the RF peaks, which a DC point does not show. A 3 nm wider channel moves Vgs by under 1 uV. The difference amplifier's pair and mirror give 1.40 mV against 1.0 mV, which points to an input offset near 0.7 mV where the budget allowed 0.5 mV.
+
+The coupling capacitors give almost nothing (0.01 mV), because each 2 pF unit has an area mismatch of 0.03 %. Whatever the budget's channel gain term holds beyond the capacitors lies in M1's gate capacitance, which the M1 and M2 run includes.
+
+On the schematic the stretch goal of 2 mV is missed by 0.003 mV at 0.6 V peak (2.003 mV) and met at 0.1 V peak (1.87 mV). The extracted core gives 1.70 and 1.60 mV at 0.6 and 0.1 V peak, so the stretch goal is met where it is judged. Magic writes every finger as its own device, and each finger draws its own length error, so the sixteen fingers of each M1 and M2 average that error where the schematic's eight groups do not. The largest lever on the schematic is M1 and M2. The length draw is per instance whatever its area, so splitting each of M1 and M2 into four times as many instances of a quarter of the width would halve the length part of their share and leave the threshold part. This estimate (not run) puts M1 and M2 near 0.95 mV and the whole circuit near 1.65 mV. A longer channel would also reduce the roll-off, but it adds gate capacitance and lowers the conversion gain. Either change moves the drawn core.

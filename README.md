@@ -51,13 +51,13 @@ The table below gives every row of the specification and the project's own rows.
 | Least tail Vds - Vdsat (own, schematic channels) | at least 50 mV | 132 mV | 103 mV | 183 mV | headroom |
 | I_REF change, 3.36 to 3.6 V (own) | at most 0.5 % | | | 0.019 % | supply |
 | I_REF after start-up (own) | 5 to 20 uA | 9.93 uA | 7.17 uA | 13.70 uA | startup |
-| Recovery after a 1 us supply dip from 3.0 V (own) | at most 10 us | 5.33 us | 5.99 us | 4.58 us | dip |
+| Recovery after a 1 us supply dip from 3.0 V (own) | at most 10 us | 5.33 us | 6.05 us | 4.61 us | dip |
 | Restart after the bias is forced off (own) | at most 20 us | 8.43 us | 12.38 us | 6.03 us | collapse |
 | Supply current with EN low (own) | at most 1 uA | 2.9 nA | 2.2 nA | 10.6 nA | enable |
 | Restart after EN rises (own) | at most 10 us | 6.48 us | 8.11 us | 5.20 us | enable |
 | Follower gate capacitance, RF_REF / RF_FB (own, core) | at most 100 fF | 126.2 / 127.1 fF, missed | | | wiring |
 
-The offset and the stretch goal are met on the extracted core. The schematic core gave 2.15 and 2.28 mV in the first cut, because each extracted finger draws its own length and width error where the schematic draws one a group. The schematic and extracted offsets and their breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
+The offset and the stretch goal are met on the extracted core. The schematic core gives 1.87 and 2.00 mV at tt, because each extracted finger draws its own length and width error where the schematic draws one a group, and at L = 0.5 um M1's threshold still moves with length. The schematic offsets at slow_cold and fast_hot and the breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
 
 Each follower gate carries 126 to 127 fF of extracted capacitance against the 100 fF aim, of which about 66 fF is Magic's own capacitance of the sixteen M1 fingers. The conversion gain at tt is 0.783 on the extracted core, so no change to raise it was made. The schematic core gives 0.760 with the same fingers, and that gap is not traced yet (`signoff/pending`). The start-up, dip and collapse figures use the reference current with the run's own resistor corner, through a copy of the reference resistor in the bench. The figures of the dip and collapse rows come from `signoff sim signoff/birdet.toml dip` and `collapse` at each corner, because their benches were corrected after the whole run.
 
