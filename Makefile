@@ -15,7 +15,7 @@ HOT     := ss_hot_3v0,ff_hot_3v0,ff_hot_rc_wcs,sf_hot_3v6,fs_hot_3v6
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run sim test pytest signoff layout crossed offset-corners offset-sources plots clean
+.PHONY: all setup run sim test pytest signoff layout layout-png crossed offset-corners offset-sources plots clean
 
 all: run
 
@@ -41,6 +41,9 @@ layout: $(GDS)
 $(GDS): layout/core.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) layout/core.py $@
+
+layout-png: $(GDS)
+	$(KLAYOUT) layout/png.py $(GDS) doc/img/core_layout.png
 
 # ---- measurement tests, then every sign-off configuration whole
 test: pytest layout signoff

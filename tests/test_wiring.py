@@ -10,7 +10,7 @@ import pytest
 from measure import wiring
 from measure.raw import MeasureError
 
-CASE = Path(__file__).parent / "cases" / "extracted_gate.spice"
+CASE = Path(__file__).parent / "cases" / "gate_netlist.spice"
 
 
 def test_known_gate_capacitance():

@@ -1,4 +1,4 @@
-* extracted_gate.spice  flat netlist in the form Magic writes, with known wiring
+* gate_netlist.spice  flat netlist in the form Magic writes, with known wiring
 .subckt core VDD VSS RF_REF RF_FB
 X0 VDD xref_xfollower_gate xref_x VSS sg13_hv_nmos w=20u l=0.5u
 X1 VDD xfb_xfollower_gate xfb_x VSS sg13_hv_nmos w=20u l=0.5u

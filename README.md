@@ -90,7 +90,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 |---|---|
 | `make run` | the main job: the function bench at tt, which prints ERR's conversion gain and the supply current |
 | `make test` | the measurement tests (pytest), the core's GDS, then `signoff run` whole on each configuration in `signoff/` |
-| `make layout` | `build/gds/core.gds` from `layout/core.py` |
+| `make layout` | `build/gds/core.gds` from `layout/core.py`, and `make layout-png` the picture in `doc/img/` |
 | `make sim BENCH=step CORNER=slow_cold` | one bench at one corner |
 | `make crossed` | the crossed corners, outside CI (`corners/crossed.toml`) |
 | `make offset-corners` | the offset bench with 30 samples at slow_cold and fast_hot, outside CI |
