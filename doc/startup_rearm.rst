@@ -1,6 +1,6 @@
-=====================
+===============
 Start-up re-arm
-=====================
+===============
 
 1. Failure
 ==========
@@ -17,4 +17,4 @@ The start-up node RUN is charged by a small copy of the K branch and turns the i
 
 An always-on pull-down now discharges RUN: four 0.5/60 um PMOS in series with their gates at VSS, which sink 0.17 to 0.20 uA. The sense copy (0.36 uA at slow_cold) overpowers it while the core runs, and RUN falls once I_REF drops below about 4 uA, which turns the injector on again. The supply current rises by 0.2 uA. The sense copy and the 0.2 pF on RUN are unchanged, because a stronger sense copy shortened the injector's boost and slowed the 1 us ramp start-up.
 
-The bias now restarts 8.4, 12.4 and 6.0 us after the release at tt, slow_cold and fast_hot (collapse bench, own row rearm). The re-arm waits for the pull-down to discharge RUN, so that row allows 20 us. The dip recovery is 5.3, 6.0 and 4.6 us and the 1 us ramp start-up 6.1, 7.6 and 4.8 us (dip and startup benches), within 0.1 us of the first start-up's figures.
+The bias now restarts 8.43, 12.38 and 6.03 us after the release at tt, slow_cold and fast_hot (collapse bench, own row rearm, in the whole CI run on the extracted core). The re-arm waits for the pull-down to discharge RUN, so that row allows 20 us. In the same run the dip recovery is 5.33, 6.05 and 4.61 us and the 1 us ramp start-up 6.11, 7.72 and 4.87 us. On the schematic both stayed within 0.1 us of the first start-up's figures (``signoff sim`` of the dip and startup benches at each corner, with and without the pull-down).

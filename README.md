@@ -27,7 +27,7 @@ Both channels, their servos and their capacitors form the drawn cell `core` (384
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows. Each figure comes from the whole `signoff run` of both configurations (`make signoff`) on the extracted core, with the bias block and the difference amplifier as schematics, unless the last column says otherwise. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset rows are the sigma of 30 fixed-seed mismatch samples at tt.
+The table below gives every row of the specification and the project's own rows. Each figure comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 034fcbd, on the extracted core with the bias block and the difference amplifier as schematics, unless the row says otherwise. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset rows are the sigma of 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,9 +57,9 @@ The table below gives every row of the specification and the project's own rows.
 | Restart after EN rises (own) | at most 10 us | 6.48 us | 8.11 us | 5.20 us | enable |
 | Follower gate capacitance, RF_REF / RF_FB (own, core) | at most 100 fF | 126.2 / 127.1 fF, missed | | | wiring |
 
-The offset and the stretch goal are met on the extracted core. The schematic core gives 1.87 and 2.00 mV at tt, because each extracted finger draws its own length and width error where the schematic draws one a group, and at L = 0.5 um M1's threshold still moves with length. The schematic offsets at slow_cold and fast_hot and the breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
+The offset and the stretch goal are met on the extracted core. The schematic core gives 1.87 and 2.00 mV at tt. The extracted core reads lower because each extracted finger draws its own length and width error where the schematic draws one a group, and at L = 0.5 um M1's threshold still moves with length. The schematic offsets at slow_cold and fast_hot and the breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
 
-Each follower gate carries 126 to 127 fF of extracted capacitance against the 100 fF aim, of which about 66 fF is Magic's own capacitance of the sixteen M1 fingers. The conversion gain at tt is 0.783 on the extracted core, so no change to raise it was made. The schematic core gives 0.760 with the same fingers, and that gap is not traced yet (`signoff/pending`). The start-up, dip and collapse figures use the reference current with the run's own resistor corner, through a copy of the reference resistor in the bench. The figures of the dip and collapse rows come from `signoff sim signoff/birdet.toml dip` and `collapse` at each corner, because their benches were corrected after the whole run.
+Each follower gate carries 126 to 127 fF of extracted capacitance against the 100 fF aim, of which about 66 fF is Magic's own capacitance of the sixteen M1 fingers. The conversion gain at tt is 0.783 on the extracted core, so no change to raise it was made. The schematic core gives 0.760 with the same fingers, and that gap is not traced yet (`signoff/pending`). The start-up, dip and collapse figures use the reference current with the run's own resistor corner, through a copy of the reference resistor in the bench.
 
 The crossed corners (ss and ff at the other ends of supply and temperature, passives against transistors, sf and fs) were run outside CI, and their figures are in `doc/crossed_corners.rst`.
 
@@ -137,24 +137,24 @@ The first cut's fault sat in the servo, which is now inside the drawn core, wher
 
 ## 8. CPU time
 
-Each bench run was timed in the whole `signoff run` of `signoff/birdet.toml` on the extracted core, from each run's deck to its log, on 8 cores shared with other runs (load average about 10), so the figures are upper bounds. The whole CI run is timed by `.ci/run` itself.
+Each bench run was timed in the same CI run, from each run's deck to its log, with one ngspice thread a run on 8 cores. The whole `.ci/run` took 1533 s of wall time and 152 minutes of CPU time, of which `signoff run` took 1270 s for the rows of `birdet.toml` and 40 s for its circuit fault, and 84 s for the rows of `core.toml` and 85 s for its layout fault.
 
 | Bench | Runs in CI | Wall time per run |
 |---|---|---|
-| offset | 60 (30 samples, 2 amplitudes, tt) | 60 to 150 s |
-| staircase | 3 | 600 to 940 s |
-| step | 3 | 600 to 870 s |
-| function | 3 | 500 to 650 s |
-| headroom (schematic channels) | 3 | 150 to 180 s |
-| loop | 3, and 3 more for the circuit fault | 20 to 55 s |
-| startup | 6 | 35 to 45 s |
-| enable | 3 | 20 to 35 s |
-| collapse | 3 | 20 to 35 s |
-| dip | 3 | 60 to 90 s |
-| supply | 1 | 24 s |
-| match (core) | 6, and 6 more for the layout fault | 60 to 90 s |
+| offset | 60 (30 samples, 2 amplitudes, tt) | 44 to 92 s |
+| staircase | 3 | 525 to 610 s |
+| step | 3 | 390 to 510 s |
+| function | 3 | 369 to 412 s |
+| headroom (schematic channels) | 3 | 125 to 138 s |
+| match (core) | 6, and 6 more for the layout fault | 45 to 75 s |
+| dip | 3 | 39 to 44 s |
+| startup | 6 | 24 to 27 s |
+| loop | 3, and 3 more for the circuit fault | 18 to 23 s |
+| enable | 3 | 10 to 22 s |
+| collapse | 3 | 16 to 18 s |
+| supply | 1 | 12 s |
 
-The extracted staircase run takes about three times the schematic's 250 to 280 s. CI_TIME_PLACEHOLDER
+The extracted staircase run takes about twice the schematic's 250 to 280 s, and the 0.3 us offset record about as long as the schematic's 0.6 us record did.
 
 ## 9. Open items
 
