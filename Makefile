@@ -63,7 +63,8 @@ crossed: setup layout
 	signoff sim corners/crossed.toml staircase --schematic --corner $(HOT) -j 3 --out build/crossed/staircase
 
 offset-corners: setup layout
-	signoff sim signoff/birdet.toml offset --schematic --corner slow_cold,fast_hot --samples 30 -j 3 --out build/offset_corners
+	signoff sim signoff/birdet.toml offset --corner slow_cold,fast_hot --samples 30 -j 8 --out build/offset_corners
+	signoff sim signoff/birdet.toml offset --schematic --corner slow_cold,fast_hot --samples 30 -j 8 --out build/offset_corners_schematic
 
 offset-sources: setup
 	$(PYTHON) corners/offset_sources.py --work build/offset_sources

@@ -10,7 +10,7 @@ With equal RF at both inputs, ERR - VCM is the offset. Each channel's envelope i
 2. Runs
 =======
 
-Every figure in this note is from the schematic (bias, core and difference amplifier as transistors with estimated wire loads), except the whole-circuit figure of the extracted core in Section 4, which comes from ``signoff run signoff/birdet.toml`` with the drawn core. The schematic runs used a clean export of commit 42bda24, because the working copy was being edited by other work at the same time. The offset testbench records 0.3 us and averages ERR - VCM from 0.2 to 0.3 us, which is the shortened record of that commit. Each statistic is over signoff's 30 fixed-seed samples. A sigma from 30 samples has a standard error of about 13 %.
+Every figure in this note is from the schematic (bias, core and difference amplifier as transistors with estimated wire loads), except the second table of Section 3 and the whole-circuit figure of the extracted core in Section 4, which come from the drawn core. The schematic runs used a clean export of commit 42bda24, because the working copy was being edited by other work at the same time. The offset testbench records 0.3 us and averages ERR - VCM from 0.2 to 0.3 us, which is the shortened record of that commit. Each statistic is over signoff's 30 fixed-seed samples. A sigma from 30 samples has a standard error of about 13 %.
 
 3. Offset at the locked corners
 ===============================
@@ -49,6 +49,39 @@ The offset row is judged at tt in CI. The runs at slow_cold and fast_hot are out
      - not judged
 
 Every corner meets the 4 mV limit with margin. The stretch goal of 2 mV is met at slow_cold and missed at fast_hot at both amplitudes, and at tt at 0.6 V peak by 0.003 mV. Sample k uses seed k at every corner, and the samples' offsets at the three corners correlate by 0.97 or more, so the corners can be compared sample by sample. The spread grows by about 17 % from slow_cold to fast_hot. The mean stays at or under 0.5 mV at every corner. At tt it lies within one standard error (sigma over the square root of 30) of the systematic +0.35 mV of the check run in Section 4.
+
+The same 30 samples were run on the extracted core, with the bias block and the difference amplifier as schematics, by ``signoff sim signoff/birdet.toml offset --corner slow_cold,fast_hot --samples 30`` (``make offset-corners``), and at tt by the whole ``signoff run`` of the CI run on commit 034fcbd. The table gives the sigma and mean of ERR - VCM in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Sigma, 0.1 V peak (mV)
+     - Mean, 0.1 V peak (mV)
+     - Sigma, 0.6 V peak (mV)
+     - Mean, 0.6 V peak (mV)
+     - Stretch goal of 2 mV
+   * - tt
+     - 1.60
+     - +0.42
+     - 1.70
+     - +0.58
+     - met
+   * - slow_cold
+     - 1.49
+     - +0.33
+     - 1.57
+     - +0.49
+     - met
+   * - fast_hot
+     - 1.73
+     - +0.57
+     - 1.85
+     - +0.75
+     - met
+
+On the extracted core the stretch goal is met at every corner and both amplitudes. The sigma is 0.26 to 0.34 mV lower than the schematic's at each corner and amplitude, and the mean 0.19 to 0.36 mV higher.
 
 4. Offset by source
 ===================

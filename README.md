@@ -57,7 +57,7 @@ The table below gives every row of the specification and the project's own rows.
 | Restart after EN rises (own) | at most 10 us | 6.48 us | 8.11 us | 5.20 us | enable |
 | Follower gate capacitance, RF_REF / RF_FB (own, core) | at most 100 fF | 126.2 / 127.1 fF, missed | | | wiring |
 
-The offset and the stretch goal are met on the extracted core. The schematic core gives 1.87 and 2.00 mV at tt. The extracted core reads lower because each extracted finger draws its own length and width error where the schematic draws one a group, and at L = 0.5 um M1's threshold still moves with length. The schematic offsets at slow_cold and fast_hot and the breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
+The offset and the stretch goal are met on the extracted core. The schematic core gives 1.87 and 2.00 mV at tt. The extracted core reads lower because each extracted finger draws its own length and width error where the schematic draws one a group, and at L = 0.5 um M1's threshold still moves with length. At slow_cold and fast_hot the extracted core gives 1.49 to 1.85 mV, so the stretch goal holds at every corner. Those figures, the schematic's and the breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
 
 Each follower gate carries 126 to 127 fF of extracted capacitance against the 100 fF aim, of which about 66 fF is Magic's own capacitance of the sixteen M1 fingers. The conversion gain at tt is 0.783 on the extracted core, so no change to raise it was made. The schematic core gives 0.760 with the same fingers, and that gap is not traced yet (`signoff/pending`). The start-up, dip and collapse figures use the reference current with the run's own resistor corner, through a copy of the reference resistor in the bench.
 
@@ -93,7 +93,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 | `make layout` | `build/gds/core.gds` from `layout/core.py`, and `make layout-png` the picture in `doc/img/` |
 | `make sim BENCH=step CORNER=slow_cold` | one bench at one corner |
 | `make crossed` | the crossed corners, outside CI (`corners/crossed.toml`) |
-| `make offset-corners` | the offset bench with 30 samples at slow_cold and fast_hot, outside CI |
+| `make offset-corners` | the offset bench with 30 samples at slow_cold and fast_hot, extracted and schematic, outside CI |
 | `make offset-sources` | the offset at tt broken down by source, outside CI |
 | `make plots RUNS="build/signoff/birdet"` | the datasheet curves from the raw files of a run |
 
