@@ -135,7 +135,7 @@ The landed first cut was read as netlists and waveforms, and the plan for the la
      - Each extracted finger draws its own length and width error, so the extracted offset reads lower than the schematic's.
      - minor
      - Schematic and extracted offsets are reported side by side (``doc/offset_budget.rst``).
-     - offset bench, 30 samples at tt: 1.60 and 1.70 mV at 0.1 and 0.6 V peak on the extracted core.
+     - offset bench, 30 samples at 0.1 and 0.6 V peak: 1.60 and 1.70 mV at tt, 1.49 and 1.57 mV at slow_cold and 1.73 and 1.85 mV at fast_hot on the extracted core, against 1.87 and 2.00 mV at tt on the schematic.
    * - DR18
      - Wire loads inside the drawn core's files fail LVS.
      - minor
