@@ -23,9 +23,8 @@ sp       xdut.xopen.xbias.vp   vdd  force 0  swforce
 spc      xdut.xopen.xbias.vpc  vdd  force 0  swforce
 .model swforce sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-* ---- reference resistor copy, as in the startup bench
-vrcopy   rcopy    0        40m
-xrcopy   rcopy    0   0    rppd w=2u l=32.7u
+* ---- reference resistor copy
+.include reference.sp
 
 .control
 save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err)

@@ -14,11 +14,7 @@ vamp_fb  amp_fb   0        0
 xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 * ---- reference resistor copy
-* I_REF is V(KRES) over the resistance of this copy of the reference
-* resistor, so the 5 to 20 uA window is judged at the corner's sheet
-* resistance and temperature. 40 mV across it is about V(KRES) in operation.
-vrcopy   rcopy    0        40m
-xrcopy   rcopy    0   0    rppd w=2u l=32.7u
+.include reference.sp
 
 .control
 save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err) i(vsup)

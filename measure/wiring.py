@@ -21,7 +21,6 @@ def value(text):
 def net_capacitance(lines, nets):
     """Total capacitance of the plain capacitors (C lines) on each net, in farads."""
     totals = {net.lower(): 0.0 for net in nets}
-    seen = set()
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
@@ -38,8 +37,7 @@ def net_capacitance(lines, nets):
         for node in {words[1].lower(), words[2].lower()}:
             if node in totals:
                 totals[node] += farads
-                seen.add(node)
-    missing = [net for net in totals if net not in seen and not any(net in line.lower().split() for line in joined)]
+    missing = [net for net in totals if not any(net in line.lower().split() for line in joined)]
     if missing:
         raise MeasureError(f"no net {', '.join(missing)} in the netlist")
     return totals

@@ -109,7 +109,7 @@ Each block, bench and script has one home, as the table shows.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: bias, follower, replica, servo, channel, core, diffamp, birdet |
 | `layout/` | `core.py`, the core's KLayout script, and `png.py`, which draws `doc/img/core_layout.png` |
-| `benches/` | one ngspice deck a bench, and `fixture.sp` with the sources and loads they share |
+| `benches/` | one ngspice deck a bench, `fixture.sp` with the sources and loads they share, and `reference.sp` with the reference resistor copy of the bias benches |
 | `measure/` | Python measurement code that the benches run as post scripts |
 | `signoff/` | `birdet.toml` and `core.toml`, the locked `birdet.limits.toml` and `core.limits.toml`, and `pending` |
 | `corners/` | the crossed-corner configuration and the offset breakdown script, both outside CI |
