@@ -8,6 +8,9 @@ BENCH   ?= function
 CORNER  ?= tt
 RUNS    ?= build/signoff/birdet
 GDS     := build/gds/core.gds
+OSDI    := build/model/birdet.osdi
+FITS    := $(foreach corner,tt slow_cold fast_hot,build/model/fit/spec/model/$(corner)/model_fitted.sp)
+FIT     ?= build/model/fit/spec/model/tt/model_fitted.sp
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CROSSED := ss_hot_3v0,ff_hot_3v0,ff_cold_3v6,ss_cold_rc_bcs,ff_hot_rc_wcs,sf_cold_3v0,fs_cold_3v0,sf_hot_3v6,fs_hot_3v6
@@ -15,7 +18,7 @@ HOT     := ss_hot_3v0,ff_hot_3v0,ff_hot_rc_wcs,sf_hot_3v6,fs_hot_3v6
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run sim test pytest signoff layout layout-png crossed offset-corners offset-sources plots clean
+.PHONY: all setup run sim test pytest signoff layout layout-png model fit linearity polar records crossed offset-corners offset-sources plots clean
 
 all: run
 
@@ -45,17 +48,53 @@ $(GDS): layout/core.py
 layout-png: $(GDS)
 	$(KLAYOUT) layout/png.py $(GDS) doc/img/core_layout.png
 
+# ---- envelope model, compiled by OpenVAF
+model: $(OSDI)
+
+$(OSDI): model/birdet.va
+	mkdir -p $(dir $@)
+	openvaf model/birdet.va -o $@
+
 # ---- measurement tests, then every sign-off configuration whole
 test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# ---- model records outside CI: fit at each corner, linearity, polar loop
+fit: $(FITS)
+
+$(FITS) &: | setup layout model
+	signoff sim signoff/birdet.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/model/fit
+
+linearity: $(FITS) | setup model
+	$(PYTHON) model/linearity.py --out build/model/linearity $(FITS)
+
+polar: $(FIT) | setup model
+	$(PYTHON) model/polar.py --fit $(FIT) --out build/polar --plot doc/img/polar.png
+
+# ---- datasheet records outside CI: supply rejection, input impedance, slew
+records: setup layout
+	signoff sim records/datasheet.toml psrr --corner tt --at ripple=0.01 --out build/records/psrr_tt
+	signoff sim records/datasheet.toml psrr --corner slow_cold --at ripple=0.01 --out build/records/psrr_slow_cold
+	signoff sim records/datasheet.toml psrr --corner fast_hot --out build/records/psrr_fast_hot
+	signoff sim records/datasheet.toml psrr --corner tt --samples 5 -j 2 --out build/records/psrr_tt_mismatch
+	signoff sim records/datasheet.toml impedance --corner tt --at fc=800e6,835e6,900e6 --at amp=0.1,0.35,0.6 -j 2 --out build/records/impedance_tt
+	signoff sim records/datasheet.toml impedance --corner tt --at step=25p --out build/records/impedance_tt_step25
+	signoff sim records/datasheet.toml impedance --corner slow_cold --at amp=0.1,0.35,0.6 -j 2 --out build/records/impedance_slow_cold
+	signoff sim records/datasheet.toml impedance --corner fast_hot --at amp=0.1,0.35,0.6 -j 2 --out build/records/impedance_fast_hot
+	signoff sim records/datasheet.toml source_mismatch --corner tt --out build/records/source_mismatch_tt
+	signoff sim records/datasheet.toml slew --corner tt --out build/records/slew_tt
+	signoff sim records/datasheet.toml slew --corner slow_cold --out build/records/slew_slow_cold
+	signoff sim records/datasheet.toml slew --corner fast_hot --out build/records/slew_fast_hot
+	signoff sim records/linearity.toml staircase_fine --corner fast_hot --out build/records/staircase_fine_fast_hot
+	$(PYTHON) records/plots.py build/records/psrr_tt build/records/psrr_slow_cold build/records/psrr_fast_hot build/records/psrr_tt_mismatch
 
 # ---- records outside CI: crossed corners, offset at the extremes and by source
 crossed: setup layout

@@ -17,3 +17,14 @@ def deviation_pct(amplitudes, levels):
     residual = levels - (slope * amplitudes + offset)
     span = amplitudes.max() - amplitudes.min()
     return float(np.max(np.abs(residual)) / slope / span * 100), float(slope)
+
+
+def worst(results, figure):
+    """The corner with the largest value of a figure, and that value."""
+    if not results:
+        raise MeasureError("no corner to compare")
+    missing = [corner for corner, figures in results.items() if figure not in figures]
+    if missing:
+        raise MeasureError(f"no {figure} at {', '.join(missing)}")
+    corner = max(results, key=lambda name: results[name][figure])
+    return corner, results[corner][figure]

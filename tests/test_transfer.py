@@ -110,3 +110,16 @@ def test_function_gain_and_current():
 
 def test_swapped_channels_flip_the_sign():
     assert function.analyse(function_traces(0.9, swapped=True))["gain"] == pytest.approx(-0.9)
+
+
+@pytest.mark.parametrize("order", [("slow_cold", "fast_hot"), ("fast_hot", "slow_cold")])
+def test_model_linearity_takes_the_worst_corner(order):
+    values = {"slow_cold": 0.98, "fast_hot": 1.75}
+    results = {corner: {"lin_ref_pct": values[corner]} for corner in order}
+    results["tt"] = {"lin_ref_pct": 1.29}
+    assert linearity.worst(results, "lin_ref_pct") == ("fast_hot", 1.75)
+
+
+def test_model_linearity_missing_figure_fails():
+    with pytest.raises(MeasureError, match="no lin_fb_pct at tt"):
+        linearity.worst({"tt": {"lin_ref_pct": 1.0}}, "lin_fb_pct")
