@@ -18,7 +18,7 @@ HOT     := ss_hot_3v0,ff_hot_3v0,ff_hot_rc_wcs,sf_hot_3v6,fs_hot_3v6
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run sim test pytest signoff layout layout-png model fit linearity polar records crossed offset-corners offset-sources plots clean
+.PHONY: all setup run sim test pytest signoff layout layout-png model fit linearity polar records am-sweep crossed offset-corners offset-sources plots clean
 
 all: run
 
@@ -95,6 +95,15 @@ records: setup layout
 	signoff sim records/datasheet.toml slew --corner fast_hot --out build/records/slew_fast_hot
 	signoff sim records/linearity.toml staircase_fine --corner fast_hot --out build/records/staircase_fine_fast_hot
 	$(PYTHON) records/plots.py build/records/psrr_tt build/records/psrr_slow_cold build/records/psrr_fast_hot build/records/psrr_tt_mismatch
+
+# ---- AM rate sweep outside CI: transistors at tt against the fitted model
+AM_RATES := 250k:250e3 500k:500e3 1m:1e6 2m:2e6
+
+am-sweep: $(FIT) | setup layout model
+	@for rate in $(AM_RATES); do \
+		signoff sim records/am_sweep.toml am_sweep --corner tt --at am_rate=$${rate#*:} --out build/records/am_sweep_$${rate%%:*} || exit 1; \
+	done
+	$(PYTHON) records/am_sweep.py --fit $(FIT) --runs build/records
 
 # ---- records outside CI: crossed corners, offset at the extremes and by source
 crossed: setup layout
