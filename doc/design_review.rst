@@ -35,7 +35,7 @@ The plan was reviewed before any design work, by hand calculation from the requi
      - Several lags of similar size in the envelope path leave 12 to 28 mV between a one-pole model and the transistors at 1 MHz AM.
      - serious
      - Servo crossover of 15 MHz or more, carrier filter near 40 MHz, R_B C_C at most 40 ns at tt, a fitted diffamp pole in the model.
-     - loop bench, own crossover rows: 18.2 MHz at tt and 16.5 MHz at slow_cold. The model bench is not built yet (pending).
+     - loop bench, own crossover rows: 18.2 MHz at tt and 16.5 MHz at slow_cold. Model bench on the extracted core: agreement 2.07, 2.86 and 2.74 mV at tt, slow_cold and fast_hot. AM sweep at tt (``make am-sweep``): the model matches ERR's delay within 0.6 ns from 0.25 to 2 MHz, but a single pole droops in gain where the transistors do not, so the difference grows from 1.06 mV at 0.25 MHz to 4.75 mV at 2 MHz (datasheet Section 10.2).
    * - DR5
      - Moderate inversion at the peaks and a strong-inversion reference put linearity at 1.7 to 2.2 % at fast_hot.
      - serious
@@ -151,3 +151,28 @@ The landed first cut was read as netlists and waveforms, and the plan for the la
      - minor
      - None needed: no crossing failed. ``make crossed`` keeps the runs outside CI.
      - loop, startup and headroom benches at nine crossings and staircase at the five hot ones, schematic (``doc/crossed_corners.rst``): worst figures 15.3 MHz servo crossover (ss_hot_3v0), 98 mV tail margin and 7.12 uA I_REF (fs_cold_3v0), 64.3 degrees difference amplifier phase margin (fs_hot_3v6) and 1.84 % linearity (ff_hot_3v0).
+
+4. Findings from the model and the datasheet records
+====================================================
+
+The model and the records outside CI found the two cases below. Neither breaks a row of the specification as its bench measures it, and neither is fixed in this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - DR20
+     - The staircase bench takes six amplitudes, 0.1 V apart, and the curve bends most between 0.1 and 0.2 V peak. At fast_hot eleven amplitudes give a deviation from the best-fit line of 2.12 % on both channels, over the 2 % limit, where the six give 1.75 %.
+     - serious
+     - None yet. It stands in ``signoff/pending`` (linearity_between_points).
+     - ``signoff sim records/linearity.toml staircase_fine`` on the extracted core: 2.12 % at fast_hot, 1.56 % at tt and 1.18 % at slow_cold. ``make linearity``: 2.37 and 2.49 % at fast_hot from the model.
+   * - DR21
+     - The difference amplifier's output device has its source on VDD and its Miller capacitor across gate and drain, so above its dominant pole ERR follows the supply. Supply rejection of ERR falls to 9 dB at 10 MHz.
+     - minor
+     - None yet. The specification sets no limit, and the datasheet states that the supply must be quiet above 1 MHz.
+     - ``make records``, psrr bench: 51.8, 31.8 and 9.2 dB at 100 kHz, 1 MHz and 10 MHz at tt (datasheet Section 6).

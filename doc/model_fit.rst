@@ -15,6 +15,6 @@ The first fit took the amplitude that the model detects to be the source amplitu
 3. Fix
 ======
 
-The fit now runs the model itself on the characterisation stimulus, at the same step, with the fitted input load, a unit static curve and no poles (the probe). Its ENV plateaus are the amplitudes that the model detects, and its delays are those of its own squarer. The cubic is fitted against the probe's amplitudes, and each envelope pole is the transistors' delay less the probe's. The ENV and ERR outputs are now 1 ohm sources, and the model carries both 50 kohm arms of the difference amplifier as loads, as the transistor top cell does.
+The fit now runs the model itself on the characterisation stimulus, at the same step, with the fitted input load, a unit static curve and no poles (the probe). Its ENV plateaus are the amplitudes that the model detects, and its delays are those of its own squarer. The cubic is fitted against the probe's amplitudes, and each envelope pole is the transistors' delay less the probe's. The ENV outputs are now 1 ohm sources, and the model carries both 50 kohm arms of the difference amplifier as loads, as the transistor top cell does.
 
 On the same transistor records, the agreement at tt went from 4.21 mV to 3.23 mV with the probe and to 2.07 mV with the stiffer outputs. The remaining difference is mostly gain: the transistors' AM gain of ENV_REF at 1 MHz is 1.4% above the slope of their own static curve. Their step responses overshoot by about 1% and settle in 60 ns, which a single envelope pole cannot follow.

@@ -27,45 +27,21 @@ Both channels, their servos and their capacitors form the drawn cell `core` (384
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows. Each figure comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 034fcbd, on the extracted core with the bias block and the difference amplifier as schematics, unless the row says otherwise. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset rows are the sigma of 30 fixed-seed mismatch samples at tt.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it, and adds the supply rejection, envelope slew, RF input impedance, the envelope model and the polar loop. The table below keeps the headline rows. Each figure comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit @@CICOMMIT@@, on the extracted core with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV | 1.60 / 1.70 mV | tt only | tt only | offset |
-| ERR offset sigma, stretch | at most 2 mV | 1.70 mV | tt only | tt only | offset |
+| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 1.60 / 1.70 mV | tt only | tt only | offset |
 | Systematic ERR | at most 5 mV | 0.44 mV | 0.28 mV | 0.67 mV | staircase |
-| Linearity, RF_REF and RF_FB | at most 2 % | 1.29 % | 0.98 % | 1.75 % | staircase |
-| Conversion gain (tt row) | 0.75 to 1.05 | 0.783 | | | function |
-| Conversion gain | 0.70 to 1.10 | 0.783 | 0.810 | 0.746 | function |
-| Settling to 1 % | at most 2 us | 0.10 us | 0.12 us | 0.09 us | step |
-| Carrier ripple on ERR | at most 5 mV pp | 0.34 mV | 0.33 mV | 0.34 mV | step |
-| Phase margin, RF_REF / RF_FB servo | at least 55 deg | 76.6 / 77.3 | 79.6 / 80.3 | 72.1 / 72.9 | loop |
-| Phase margin, difference amplifier | at least 55 deg | 72.3 | 78.0 | 64.8 | loop |
+| Linearity, worse channel (six amplitudes) | at most 2 % | 1.29 % | 0.98 % | 1.75 % | staircase |
+| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.783 | 0.810 | 0.746 | function |
+| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | 0.10 us / 0.34 mV | 0.12 us / 0.33 mV | 0.09 us / 0.34 mV | step |
+| Phase margin, servos / difference amplifier | at least 55 deg | 76.6 / 72.3 | 79.6 / 78.0 | 72.1 / 64.8 | loop |
 | Bias start-up, 1 / 100 us ramp | at most 10 us | 6.11 / 0 us | 7.72 / 0 us | 4.87 / 0 us | startup |
 | Supply current | at most 2.1 mA | 0.762 mA | | | function |
-| Model agreement | at most 4 mV | not built | not built | not built | model |
-| Channel match on the core, 0.1 / 0.6 V peak (core) | at most 5 mV | 0.014 / 0.098 mV | 0.014 / 0.10 mV | 0.014 / 0.11 mV | match |
-| Gain margin, RF_REF / RF_FB / difference amplifier (own) | at least 10 dB | 13.1 / 13.1 / 14.0 | 13.2 / 13.3 / 13.1 | 13.3 / 13.3 / 14.9 | loop |
-| Servo crossover, RF_REF / RF_FB (own) | 15 MHz at tt, 11 MHz | 18.3 / 18.4 MHz | 16.5 / 16.6 MHz | 19.5 / 19.7 MHz | loop |
-| X at 0.1 V peak (own) | at least 0.5 V | 0.744 V | 0.600 V | 0.922 V | staircase |
-| Least tail Vds - Vdsat (own, schematic channels) | at least 50 mV | 132 mV | 103 mV | 183 mV | headroom |
-| I_REF change, 3.36 to 3.6 V (own) | at most 0.5 % | | | 0.019 % | supply |
-| I_REF after start-up (own) | 5 to 20 uA | 9.93 uA | 7.17 uA | 13.70 uA | startup |
-| Recovery after a 1 us supply dip from 3.0 V (own) | at most 10 us | 5.33 us | 6.05 us | 4.61 us | dip |
-| Restart after the bias is forced off (own) | at most 20 us | 8.43 us | 12.38 us | 6.03 us | collapse |
-| Supply current with EN low (own) | at most 1 uA | 2.9 nA | 2.2 nA | 10.6 nA | enable |
-| Restart after EN rises (own) | at most 10 us | 6.48 us | 8.11 us | 5.20 us | enable |
-| Follower gate capacitance, RF_REF / RF_FB (own, core) | at most 100 fF | 126.2 / 127.1 fF, missed | | | wiring |
+| Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.07 mV | 2.86 mV | 2.74 mV | model |
 
-The offset and the stretch goal are met on the extracted core. The schematic core gives 1.87 and 2.00 mV at tt. The extracted core reads lower because each extracted finger draws its own length and width error where the schematic draws one a group, and at L = 0.5 um M1's threshold still moves with length. At slow_cold and fast_hot the extracted core gives 1.49 to 1.85 mV, so the stretch goal holds at every corner. Those figures, the schematic's and the breakdown by source are in `doc/offset_budget.rst`. Linearity stays the row with least margin, 1.75 % at fast_hot. The deviation is referred to the input, so it is the largest distance from the best-fit line divided by the fitted slope, in % of the 0.5 V input span. Supply current is limited at tt only.
-
-Each follower gate carries 126 to 127 fF of extracted capacitance against the 100 fF aim, of which about 66 fF is Magic's own capacitance of the sixteen M1 fingers. The conversion gain at tt is 0.783 on the extracted core, so no change to raise it was made. The schematic core gives 0.760 with the same fingers, and that gap is not traced yet (`signoff/pending`). The start-up, dip and collapse figures use the reference current with the run's own resistor corner, through a copy of the reference resistor in the bench.
-
-The crossed corners (ss and ff at the other ends of supply and temperature, passives against transistors, sf and fs) were run outside CI, and their figures are in `doc/crossed_corners.rst`.
-
-The curves below come from the raw files of the same whole run on the extracted core (`make plots RUNS="build/signoff/birdet"`).
-
-![Detector transfer](doc/img/transfer.png) ![ERR step](doc/img/step.png) ![Loop gain](doc/img/loop.png)
+Every row of the specification is met. The offset stretch goal is met too, and at slow_cold and fast_hot the extracted core gives 1.49 to 1.85 mV sigma (outside CI, `doc/offset_budget.rst`). Linearity stays the row with least margin, and the locked staircase's six amplitudes do not show all of it: eleven amplitudes at fast_hot give 2.12 % on both channels, over the 2 % limit, and the model's 51 amplitudes 2.37 and 2.49 % (outside CI, datasheet Section 10.3, `signoff/pending`). The supply rejection of ERR falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
 ## 3. Ports
 
@@ -84,14 +60,20 @@ The drawn cell `core` adds the pins G_REF and G_FB (replica gates, strapped to E
 
 ## 4. Use
 
-Two commands do all the set-up on a fresh machine of the project's kind (Debian with ngspice 45, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the PATH).
+Two commands do all the set-up on a fresh machine of the project's kind (Debian with ngspice 45, OpenVAF, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the PATH).
 
 | Command | What it does |
 |---|---|
 | `make run` | the main job: the function bench at tt, which prints ERR's conversion gain and the supply current |
-| `make test` | the measurement tests (pytest), the core's GDS, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | the measurement tests (pytest), the core's GDS, the compiled model, then `signoff run` whole on each configuration in `signoff/` |
 | `make layout` | `build/gds/core.gds` from `layout/core.py`, and `make layout-png` the picture in `doc/img/` |
 | `make sim BENCH=step CORNER=slow_cold` | one bench at one corner |
+| `make model` | `build/model/birdet.osdi` from `model/birdet.va` by OpenVAF |
+| `make fit` | the model bench at the three corners, which leaves each corner's `model_fitted.sp` under `build/model/fit`, outside CI |
+| `make linearity` | each channel's deviation from its best-fit line over 51 amplitudes, from the model fitted at each corner |
+| `make polar FIT=...` | the fitted model in a polar loop with a behavioural supply modulator and PA, both loop filters at 1 MHz and 100 kHz AM |
+| `make am-sweep` | AM at 0.25 to 2 MHz on the transistors at tt against the tt fit, outside CI |
+| `make records` | the datasheet records: supply rejection, RF input impedance, source mismatch, envelope slew and the eleven-amplitude staircase, outside CI |
 | `make crossed` | the crossed corners, outside CI (`corners/crossed.toml`) |
 | `make offset-corners` | the offset bench with 30 samples at slow_cold and fast_hot, extracted and schematic, outside CI |
 | `make offset-sources` | the offset at tt broken down by source, outside CI |
@@ -99,7 +81,9 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 
 Both first make a virtual environment in `.venv` with the packages of `requirements.txt`. CI runs `bash .ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this cut.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Birdet has no clocked logic (EN is a static enable), so it has no logic testbench, no OpenROAD flow and no logic fault.
 
 ## 5. Layout of the repository
 
@@ -109,12 +93,14 @@ Each block, bench and script has one home, as the table shows.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: bias, follower, replica, servo, channel, core, diffamp, birdet |
 | `layout/` | `core.py`, the core's KLayout script, and `png.py`, which draws `doc/img/core_layout.png` |
-| `benches/` | one ngspice deck a bench, `fixture.sp` with the sources and loads they share, and `reference.sp` with the reference resistor copy of the bias benches |
-| `measure/` | Python measurement code that the benches run as post scripts |
+| `benches/` | one ngspice deck a bench, `fixture.sp` with the sources and loads they share, `reference.sp` with the reference resistor copy of the bias benches, and `model.py`, the model's command bench |
+| `measure/` | Python measurement code that the benches run as post scripts, and the model fit |
+| `model/` | `birdet.va`, the Verilog-A envelope model, the polar-loop deck and script, and the model linearity deck and script |
+| `records/` | configurations and scripts of the datasheet records and the AM sweep, all outside CI |
 | `signoff/` | `birdet.toml` and `core.toml`, the locked `birdet.limits.toml` and `core.limits.toml`, and `pending` |
 | `corners/` | the crossed-corner configuration and the offset breakdown script, both outside CI |
 | `tests/` | pytest tests, `tests/cases/` with their inputs, `tests/faults/` with planted-fault patches |
-| `doc/` | design review, design-failure notes, offset budget, crossed corners, plots and their generator |
+| `doc/` | datasheet, design review, design-failure notes, offset budget, crossed corners, plots and their generator |
 
 `circuits/core.sp` is the drawn cell: both channels with each servo loop open at its replica gate. `birdet_open` in `circuits/birdet.sp` instantiates it and leaves the difference amplifier's feedback open too, and the closed top `birdet` straps all three loops. The loop testbench probes the product netlist through `birdet_open`, so no loop is rebuilt in a testbench. The headroom bench alone builds the top from the schematic channel (`channel` in `circuits/channel.sp`), because it probes devices by name.
 
@@ -124,16 +110,19 @@ Figures that need more than `.meas` come from `measure/`: the staircase plateaus
 
 The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
 
+An envelope's gain, delay and depth come from the complex amplitude of its tone at the AM rate over whole envelope periods (`measure/am.py`), and an inverted response gives a negative gain, which the model bench refuses as swapped channels. The model fit (`measure/fit.py`) takes each plateau's mean over its last quarter, and each transition's delay as the first moment of the normalised input less the normalised output, which for a linear path is the sum of its time constants.
+
 ## 7. Planted faults
 
-Two faults are planted by `signoff run` as `[[fault]]` entries, each a patch applied to a copy of the project.
+Three faults are planted by `signoff run` as `[[fault]]` entries, each a patch applied to a copy of the project.
 
 | Fault | Slip | Row that must fail | Figure with the fault |
 |---|---|---|---|
 | `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | 28.3 deg at tt |
+| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | fitted pole 2.95 MHz at tt, agreement 18.8 mV |
 | `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 18.85 mV at tt and 0.6 V peak |
 
-The first cut's fault sat in the servo, which is now inside the drawn core, where a schematic patch no longer reaches the extracted netlist. It was moved to the difference amplifier, which stays schematic. The figures in the table come from `signoff sim ... --corner tt` on patched copies.
+Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The figures in the table come from `signoff sim ... --corner tt` on patched copies.
 
 ## 8. CPU time
 
