@@ -123,20 +123,20 @@ def run(work, header, netlist, osdi, step, vdd):
     am_run = start(am_deck, work, step)
     try:
         simulate(char_deck, work, step)
-    except MeasureError:
+        plateaus, transitions = fit.characterise(raw.load(work / "model_char.raw", CHAR_TRACES), CARRIER, SOURCE)
+        (work / "model_char.raw").rename(work / "char_transistors.raw")
+
+        # probe, then fit
+        g_in, c_in = fit.input_load(plateaus, CARRIER)
+        write_model(probe(g_in, c_in), work / "model_probe.sp")
+        model = {"cell": "birdet_model", "includes": [f".param vdd={vdd}", ".include model_probe.sp"]}
+        simulate(localise("model_char.sp", work, "char_probe", model), work, step)
+        probed = fit.characterise(raw.load(work / "model_char.raw", CHAR_TRACES), CARRIER, SOURCE)
+        figures = fit.fit(plateaus, transitions, *probed, CARRIER)
+        write_model(figures, work / "model_fitted.sp")
+    except BaseException:
         am_run.kill()
         raise
-    plateaus, transitions = fit.characterise(raw.load(work / "model_char.raw", CHAR_TRACES), CARRIER, SOURCE)
-    (work / "model_char.raw").rename(work / "char_transistors.raw")
-
-    # probe, then fit
-    g_in, c_in = fit.input_load(plateaus, CARRIER)
-    write_model(probe(g_in, c_in), work / "model_probe.sp")
-    model = {"cell": "birdet_model", "includes": [f".param vdd={vdd}", ".include model_probe.sp"]}
-    simulate(localise("model_char.sp", work, "char_probe", model), work, step)
-    probed = fit.characterise(raw.load(work / "model_char.raw", CHAR_TRACES), CARRIER, SOURCE)
-    figures = fit.fit(plateaus, transitions, *probed, CARRIER)
-    write_model(figures, work / "model_fitted.sp")
 
     # AM records, model and transistors
     model["includes"][1] = ".include model_fitted.sp"

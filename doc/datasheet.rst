@@ -5,7 +5,7 @@ Birdet matched dual RF envelope detector: datasheet
 1. Description
 ==============
 
-Birdet measures the envelopes of two RF signals at 800 to 900 MHz and gives their difference as one voltage, ERR = VCM + ENV_REF - ENV_FB. It closes the amplitude-feedback loop of a polar transmitter, where RF_REF comes from the transmit input and RF_FB from the PA output coupler. It is built on IHP SG13G2 with thick-oxide 3.3 V devices only, and runs from 3.0 to 3.6 V over -40 to 105 C. The main figure is the channel-to-channel offset before trim, 1.60 to 1.85 mV sigma on the extracted core at the three corners, against a limit of 4 mV. The IP has no trim.
+Birdet measures the envelopes of two RF signals at 800 to 900 MHz and gives their difference as one voltage, ERR = VCM + ENV_REF - ENV_FB. It closes the amplitude-feedback loop of a polar transmitter, where RF_REF comes from the transmit input and RF_FB from the PA output coupler. It is built on IHP SG13G2 with thick-oxide 3.3 V devices only, and runs from 3.0 to 3.6 V over -40 to 105 C. The main figure is the channel-to-channel offset before trim, 1.49 to 1.85 mV sigma on the extracted core at the three corners, against a limit of 4 mV. The IP has no trim.
 
 Each channel is a pseudo-replica peak detector. The input is AC-coupled through 12 pF onto the gate of a large NMOS source follower (M1), biased from VB through 3.1 kohm of rhigh, which charges a 4 pF hold capacitor (X) to the RF peak less its gate-source voltage. A replica follower (M2) with an equal tail carries only DC, and a two-stage Miller servo drives its gate until its source equals the hold node after a carrier filter near 40 MHz. M2's gate is then the envelope (ENV), free of carrier, with M1's gate-source voltage, body effect and drift cancelled to first order. An rppd difference amplifier of gain 1 forms ERR about the 1.5 V reference VCM. A beta-multiplier reference with a start-up circuit biases both channels.
 

@@ -18,10 +18,7 @@ SOURCE_TRACES = ["v(amp_fb)", "v(rfs_fb)", "v(rf_fb_pin)", "pin_fb", "v(err)", "
 
 def carrier(traces):
     """The carrier frequency that the deck wrote as a constant trace."""
-    values = traces["carrier_hz"]
-    if not values[0] > 0 or np.ptp(values) > 1e-9 * values[0]:
-        raise MeasureError("the carrier_hz trace is not one positive constant")
-    return float(values[0])
+    return raw.constant(traces, "carrier_hz")
 
 
 def window(t, freq, span):

@@ -20,16 +20,26 @@ def margins(frequency, gain, lead_limit=45.0):
     that rises more than lead_limit above its start before the last crossing marks a right-half-plane
     pole in the opened loop, where the margin says nothing of stability, so the loop is refused."""
     magnitude, phase = np.abs(gain), unwrapped_phase(frequency, gain)
+    crossings = unity_crossings(frequency, magnitude)
+    lead = int(np.argmax(phase[: crossings[-1] + 2]))
+    if phase[lead] > phase[0] + lead_limit:
+        raise MeasureError(f"the loop gain's phase leads to {phase[lead]:.1f} deg at {frequency[lead]:.3g} Hz, "
+                           "so the opened loop has a right-half-plane pole")
+    return worst_crossing(frequency, magnitude, phase, crossings)
+
+
+def unity_crossings(frequency, magnitude):
+    """Indices k at which |T| falls through 1 between points k and k + 1. |T| must start above 1."""
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain at {frequency[0]:.3g} Hz is {magnitude[0]:.3g}, not above 1")
     crossings = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
     if len(crossings) == 0:
         raise MeasureError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
-    lead = int(np.argmax(phase[: crossings[-1] + 2]))
-    if phase[lead] > phase[0] + lead_limit:
-        raise MeasureError(f"the loop gain's phase leads to {phase[lead]:.1f} deg at {frequency[lead]:.3g} Hz, "
-                           "so the opened loop has a right-half-plane pole")
+    return crossings
 
+
+def worst_crossing(frequency, magnitude, phase, crossings):
+    """Crossover frequency and phase margin, in degrees, at the crossing with the least margin."""
     found = []
     for k in crossings:
         # log-linear interpolation between the two points

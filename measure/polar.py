@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from measure import raw, report, windows
+from measure import loopgain, raw, report, windows
 from measure.raw import MeasureError
 
 SIGNALS = ["v(amp_ref)", "v(amp_fb)", "am_hz"]
@@ -19,10 +19,7 @@ class Unsettled(MeasureError):
 # ---------------------------------------------------------------- tracking
 
 def am_rate(traces):
-    values = traces["am_hz"]
-    if not values[0] > 0 or np.ptp(values) > 1e-9 * values[0]:
-        raise MeasureError("the am_hz trace is not one positive constant")
-    return float(values[0])
+    return raw.constant(traces, "am_hz")
 
 
 def window(t, rate, settle):
@@ -87,18 +84,7 @@ def loop_phase(gain):
 def margins(frequency, gain):
     """Crossover and phase margin at the worst unity-gain crossing from above."""
     magnitude, phase = np.abs(gain), loop_phase(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"the loop gain at {frequency[0]:.3g} Hz is {magnitude[0]:.3g}, not above 1")
-    crossings = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
-    if len(crossings) == 0:
-        raise MeasureError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
-    found = []
-    for k in crossings:
-        share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
-        crossover = np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k])))
-        found.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), crossover))
-    margin, crossover = min(found)
-    return float(crossover), float(margin)
+    return loopgain.worst_crossing(frequency, magnitude, phase, loopgain.unity_crossings(frequency, magnitude))
 
 
 def gain_margin(frequency, gain):

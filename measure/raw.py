@@ -46,6 +46,14 @@ def load(path, names, prefixes=()):
     return traces
 
 
+def constant(traces, name):
+    """The value of a trace that a deck wrote as one positive constant, such as a frequency."""
+    values = traces[name]
+    if not values[0] > 0 or np.ptp(values) > 1e-9 * values[0]:
+        raise MeasureError(f"the {name} trace is not one positive constant")
+    return float(values[0])
+
+
 def bare(name):
     """A trace name in lower case without the v() or i() that ngspice puts round a vector made by let."""
     name = name.lower()
