@@ -590,7 +590,7 @@ Three faults are planted by ``signoff run`` as ``[[fault]]`` entries, each a pat
    * - diffamp_feedback_cap
      - the feedback capacitor across R2 entered 180 um wide in place of 18 um
      - model_diff_pole
-     - 2.95 MHz (agreement 18.8 mV), run F
+     - 2.95 MHz (agreement 18.8 mV), run F; 2.63 to 3.19 MHz over the corners in run A
    * - gate_route_detour
      - the RF_REF follower gate routed round the core on Metal1, which LVS cannot see
      - core_match
@@ -613,7 +613,7 @@ Each figure above names one of the runs below. Every run used the extracted core
    * - Run
      - What was run
    * - A
-     - ``.ci/run`` (``signoff run`` of both configurations) on a clean clone of @@CICOMMIT@@, with the figures of ``build/signoff/birdet/spec/values.csv``.
+     - ``.ci/run`` (``signoff run`` of both configurations) on a clean clone of commit 86fb542 (SIGNOFF PASS for ``birdet.toml``, 2462 s), with the figures of ``build/signoff/birdet/spec/values.csv``.
    * - B
      - ``make offset-corners``: the offset bench with 30 samples at slow_cold and fast_hot (``doc/offset_budget.rst``).
    * - C

@@ -27,7 +27,7 @@ Both channels, their servos and their capacitors form the drawn cell `core` (384
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it, and adds the supply rejection, envelope slew, RF input impedance, the envelope model and the polar loop. The table below keeps the headline rows. Each figure comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit @@CICOMMIT@@, on the extracted core with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it, and adds the supply rejection, envelope slew, RF input impedance, the envelope model and the polar loop. The table below keeps the headline rows. Each figure comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 86fb542, on the extracted core with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 
 Both first make a virtual environment in `.venv` with the packages of `requirements.txt`. CI runs `bash .ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In this cut `signoff/birdet.toml` gives SIGNOFF PASS, and `signoff/core.toml` SIGNOFF OPEN on its own rows of follower gate capacitance.
 
 Birdet has no clocked logic (EN is a static enable), so it has no logic testbench, no OpenROAD flow and no logic fault.
 
@@ -126,25 +126,26 @@ Both circuit faults sit in the difference amplifier, because it stays schematic,
 
 ## 8. CPU time
 
-Each bench run was timed in the same CI run, from each run's deck to its log, with one ngspice thread a run on 8 cores. The whole `.ci/run` took 1533 s of wall time and 152 minutes of CPU time, of which `signoff run` took 1270 s for the rows of `birdet.toml` and 40 s for its circuit fault, and 84 s for the rows of `core.toml` and 85 s for its layout fault.
+Each bench run was timed in the same CI run, from each run's deck to its log, with one ngspice thread a run on 8 cores. The whole `.ci/run` took 2462 s of wall time and 246 minutes of CPU time. `signoff run` took 1773 s for the rows of `birdet.toml` and 392 s for its two circuit faults, and 98 s for the rows of `core.toml` and 122 s for its layout fault.
 
 | Bench | Runs in CI | Wall time per run |
 |---|---|---|
-| offset | 60 (30 samples, 2 amplitudes, tt) | 44 to 92 s |
-| staircase | 3 | 525 to 610 s |
-| step | 3 | 390 to 510 s |
-| function | 3 | 369 to 412 s |
-| headroom (schematic channels) | 3 | 125 to 138 s |
-| match (core) | 6, and 6 more for the layout fault | 45 to 75 s |
-| dip | 3 | 39 to 44 s |
-| startup | 6 | 24 to 27 s |
-| loop | 3, and 3 more for the circuit fault | 18 to 23 s |
-| enable | 3 | 10 to 22 s |
-| collapse | 3 | 16 to 18 s |
-| supply | 1 | 12 s |
+| model (two simulations at once) | 3, and 3 more for the model fault | 418 to 557 s (287 to 382 s in the fault phase) |
+| offset | 60 (30 samples, 2 amplitudes, tt) | 47 to 121 s |
+| staircase | 3 | 583 to 709 s |
+| step | 3 | 576 to 627 s |
+| function | 3 | 407 to 483 s |
+| headroom (schematic channels) | 3 | 216 to 249 s |
+| match (core) | 6, and 6 more for the layout fault | 50 to 108 s |
+| dip | 3 | 62 to 76 s |
+| startup | 6 | 31 to 38 s |
+| loop | 3, and 3 more for the first circuit fault | 18 to 35 s |
+| enable | 3 | 14 to 26 s |
+| collapse | 3 | 23 to 29 s |
+| supply | 1 | 18 s |
 
-The extracted staircase run takes about twice the schematic's 250 to 280 s, and the 0.3 us offset record about as long as the schematic's 0.6 us record did.
+CI takes 41 minutes, over its 30-minute aim. signoff starts the benches in the order of the rows, and the model's row comes last in the locked limits, so the model bench starts about 22 minutes in and ends the row phase. Its fault then reruns it at the three corners, which adds six and a half minutes. The model bench uses about 10 CPU minutes a corner, above the 8 minutes planned for it, because its 2 us AM record alone takes about 6 minutes on the extracted core. A larger step than 100 ps does not make it faster, because the circuit's own dynamics then set the step.
 
 ## 9. Open items
 
-`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. The main ones are the Verilog-A model and its agreement row, the polar-loop target and the datasheet. The follower gate capacitance is over its 100 fF aim, and the gap between the schematic's and the extracted conversion gain is not traced. The bias block and the difference amplifier are not drawn.
+`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Linearity between the staircase's amplitudes exceeds 2 % at fast_hot (2.12 % with eleven amplitudes), and no design change has been tried for it yet. The follower gate capacitance is over its 100 fF aim, and the gap between the schematic's and the extracted conversion gain is not traced. The bias block and the difference amplifier are not drawn. Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes 41 minutes against its 30-minute aim (Section 8).
