@@ -446,7 +446,7 @@ The table gives the fitted parameters at each corner.
 
 The static curves are in volts of ENV against the detected amplitude in volts. The model_agreement row (at most 4 mV) is met at every corner. The own rows hold the fitted envelope poles and the difference amplifier's pole at 5 MHz or more, its gain within 0.95 to 1.05 and the ripple term under 5 mV pp, because a polar loop around the IP closes near 2 to 6 MHz (Section 11) and ENV's ripple reaches ERR at up to unity gain.
 
-Both records use a 100 ps largest step. Halving it to 50 ps once at tt (``benches/model.py`` run by hand on the tt header and netlist of ``signoff sim``) moved the agreement from 2.07 to 2.41 mV, a change under the 1 mV that the choice allows, and the fitted poles by about 1 %. The static levels themselves move by up to 5 mV with the step, because the peak of each carrier cycle is sampled, but the fit and the AM record use the same step, so the agreement does not.
+Both records use a 100 ps largest step. Halving it to 50 ps once at tt (``benches/model.py`` run directly on the tt header and netlist of ``signoff sim``) moved the agreement from 2.07 to 2.41 mV, a change under the 1 mV that the choice allows, and the fitted poles by about 1 %. The static levels themselves move by up to 5 mV with the step, because the peak of each carrier cycle is sampled, but the fit and the AM record use the same step, so the agreement does not.
 
 Most of the remaining difference is gain. The transistors' AM gain is nearly flat with the AM rate, while their step responses overshoot by about 1 % and settle in 60 ns, and a single pole that gives their 17 to 35 ns of delay also droops in gain. An AM sweep at tt shows it (``make am-sweep``, run E):
 
