@@ -49,6 +49,8 @@ def characterise(traces, carrier, source, shortest=0.1e-6, share=0.25):
                               "admittance": (drive - pin) / source / pin, "ripple": abs(ripple) / abs(pin)}
         plateaus.append(point)
 
+    difference = traces["v(env_ref)"] - traces["v(env_fb)"]
+    output = traces["v(err)"] - traces["v(vcm)"]
     transitions = []
     for before, after in zip(plateaus, plateaus[1:]):
         start, stop = before["stop"], after["begin"]
@@ -58,8 +60,6 @@ def characterise(traces, carrier, source, shortest=0.1e-6, share=0.25):
             levels_out = (before[channel]["env"], after[channel]["env"])
             step[channel] = (np.sign(levels_in[1] - levels_in[0]),
                              delay(t, traces[f"v(amp_{channel})"], traces[f"v(env_{channel})"], start, stop, levels_in, levels_out))
-        difference = traces["v(env_ref)"] - traces["v(env_fb)"]
-        output = traces["v(err)"] - traces["v(vcm)"]
         step["diff"] = delay(t, difference, output, start, stop, (before["diff"], after["diff"]), (before["err"], after["err"]))
         transitions.append(step)
     return plateaus, transitions

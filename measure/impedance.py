@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import raw, report
+from measure import am, raw, report
 from measure.raw import MeasureError
 
 PINS = ("ref", "fb")
@@ -39,10 +39,7 @@ def phasor(t, y, freq, start, stop, points=64):
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {periods:.4f} periods, not a whole number")
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
-    count = int(round(periods)) * points
-    grid = start + np.arange(count) * (stop - start) / count
-    values = np.interp(grid, t, y)
-    return 2 * np.mean(values * np.exp(-2j * np.pi * freq * grid))
+    return am.phasor(t, y, freq, start, stop, points)
 
 
 def level(t, y, start, stop, points=4096):
