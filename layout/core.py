@@ -31,9 +31,12 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(LAYERS[layer][0], 25)).insert(pya.DText(text, x, y))
 
 
-def place(pcell, x, y, angle=0, **params):
+def place(pcell, x, y, mirror=False, **params):
+    """PCell instance at (x, y); mirror flips it about its own y axis, so it
+    then extends to the left of x."""
     cell = layout.create_cell(pcell, 'SG13_dev', params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, angle, False, x, y)))
+    rotation = pya.DTrans.M90 if mirror else pya.DTrans.R0
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
     return cell
 
 
@@ -64,18 +67,22 @@ def device(pcell, w, l, ng):
 
 # ---------------------------------------------------------------- buses
 # Tracks are horizontal Metal3 bars and rails are tap strips on Metal1. Each
-# grows to cover every stub that lands on it and is drawn at the end.
+# grows to cover every stub that lands on it and is drawn at the end, unless
+# it is given a fixed span.
 
 class Track:
-    def __init__(self, y, name=None):
-        self.y, self.name, self.xs = y, name, []
+    def __init__(self, y, name=None, span=None):
+        self.y, self.name, self.span, self.xs = y, name, span, []
 
-    def land(self, x):
+    def land(self, x, layer='M2'):
         self.xs.append(x)
-        via(x, self.y, 'M2', 'M3')
+        via(x, self.y, *(('M2', 'M3') if layer == 'M2' else ('M3', layer)))
+
+    def ends(self):
+        return self.span or (min(self.xs) - 0.5, max(self.xs) + 0.5)
 
     def draw(self):
-        left, right = min(self.xs) - 0.5, max(self.xs) + 0.5
+        left, right = self.ends()
         box('M3', left, self.y - 0.3, right, self.y + 0.3)
         if self.name:
             label('M3', self.name, left + 0.3, self.y)
@@ -86,9 +93,9 @@ class Rail(Track):
         super().__init__(y, name)
         self.tap = tap
 
-    def land(self, x):
+    def land(self, x, layer='M2'):
         self.xs.append(x)
-        via(x, self.y, 'M1', 'M2')
+        via(x, self.y, 'M1', layer)
 
     def draw(self):
         left, right = min(self.xs) - 1.2, max(self.xs) + 1.2
@@ -96,6 +103,14 @@ class Rail(Track):
         box('M1', left + 0.2, self.y - 0.3, right - 0.2, self.y + 0.3)
         if self.name:
             label('M1', self.name, left + 0.5, self.y)
+
+
+class Through:
+    """A bus reached by a wire that runs on to a fixed height, so that every
+    wire of a bundle has one length and crosses every other track once."""
+
+    def __init__(self, bus, reach, layer='M2'):
+        self.bus, self.reach, self.layer = bus, reach, layer
 
 
 BUSES = []
@@ -107,16 +122,24 @@ def bus(kind, *args, **kwargs):
 
 
 def stub(x, y, target):
-    """Metal2 from y to a bus, or to a bare height."""
+    """Vertical wire from a device pad at (x, y) to a bus, or to a bare height."""
     if target is None:
         return
+    layer, reach = 'M2', None
+    if isinstance(target, Through):
+        target, reach, layer = target.bus, target.reach, target.layer
     end = target if isinstance(target, float) else target.y
+    end = end if reach is None else reach
+    if layer != 'M2':
+        via(x, y, 'M2', layer)
+        for pad in ('M2', 'M3'):
+            box(pad, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     if abs(end - y) > 0.01:
-        box('M2', x - 0.11, y, x + 0.11, end)
+        box(layer, x - 0.11, y, x + 0.11, end)
     else:
         box('M2', x - 0.145, y - 0.26, x + 0.145, y + 0.26)
     if not isinstance(target, float):
-        target.land(x)
+        target.land(x, layer)
 
 
 def wire(layer, x, y1, y2, half=0.4):
@@ -133,133 +156,90 @@ def link(x, *buses, layer='M4'):
     box(layer, x - 0.4, min(ys) - 0.4, x + 0.4, max(ys) + 0.4)
 
 
-def mos(pcell, x, y, w, l, ng, s=None, d=None, g=None, dummy=False, gate_x=None):
+def mos(pcell, x, y, w, l, ng, s=None, d=None, g=None, dummy=False, gate_x=None, mirror=False):
     """One transistor with its gate strap, source and drain bars and stubs.
 
-    Even strips are the source side, odd strips the drain side. The gate is
-    strapped in poly above the device and taken out on Metal2 at xg, or at
-    gate_x from the device's left edge."""
+    x is the left edge of Activ either way. Even strips are the source side,
+    odd strips the drain side. The gate is strapped in poly above the device
+    and taken out on Metal2, at gate_x from the device's own left edge if
+    given. A mirrored device is the mirror image of an unmirrored one,
+    stubs included."""
     cell, strips, fingers, width, height = device(pcell, w, l, ng)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    sources, drains = [x + s for s in strips[0::2]], [x + s for s in strips[1::2]]
-    centers = [x + (a + b) / 2 for a, b in fingers]
-    xg = min(centers[0], drains[0] - 0.6) if gate_x is None else x + gate_x
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0,
+                                                                 x + width if mirror else x, y)))
+
+    def at(local):
+        return x + width - local if mirror else x + local
+
+    def span(layer, left, y1, right, y2):
+        box(layer, at(left), y1, at(right), y2)
+
+    sources, drains = strips[0::2], strips[1::2]
+    centers = [(a + b) / 2 for a, b in fingers]
+    xg = min(centers[0], drains[0] - 0.6) if gate_x is None else gate_x
 
     # gate strap
-    box('GatPoly', x + fingers[0][0], y + height + 0.18, x + fingers[-1][1], y + height + 0.78)
+    span('GatPoly', fingers[0][0], y + height + 0.18, fingers[-1][1], y + height + 0.78)
     for center in centers:
-        box('Cont', center - 0.08, y + height + 0.4, center + 0.08, y + height + 0.56)
-    right = max(x + fingers[-1][1], drains[0] + 0.08) if dummy else x + fingers[-1][1]
-    box('M1', min(x + fingers[0][0], xg - 0.145), y + height + 0.33, right, y + height + 0.63)
+        span('Cont', center - 0.08, y + height + 0.4, center + 0.08, y + height + 0.56)
+    right = max(fingers[-1][1], drains[0] + 0.08) if dummy else fingers[-1][1]
+    span('M1', min(fingers[0][0], xg - 0.145), y + height + 0.33, right, y + height + 0.63)
     if not dummy:
-        via(xg, y + height + 0.48, 'M1', 'M2')
+        via(at(xg), y + height + 0.48, 'M1', 'M2')
 
     # source and drain bars
     for strip in sources:
-        via(strip, y + 0.45, 'M1', 'M2')
+        via(at(strip), y + 0.45, 'M1', 'M2')
     for strip in drains:
-        via(strip, y + height - 0.45, 'M1', 'M2')
+        via(at(strip), y + height - 0.45, 'M1', 'M2')
     low = [*sources, drains[0]] if dummy else sources
-    box('M2', min(low) - 0.145, y + 0.3, max(low) + 0.145, y + 0.6)
-    box('M2', drains[0] - 0.145, y + height - 0.6, drains[-1] + 0.145, y + height - 0.3)
+    span('M2', min(low) - 0.145, y + 0.3, max(low) + 0.145, y + 0.6)
+    span('M2', drains[0] - 0.145, y + height - 0.6, drains[-1] + 0.145, y + height - 0.3)
 
     # shorted dummy
     if dummy:
-        box('M1', drains[0] - 0.08, y + height - 0.1, drains[0] + 0.08, y + height + 0.4)
-        box('M2', drains[0] - 0.11, y + 0.3, drains[0] + 0.11, y + height - 0.3)
+        span('M1', drains[0] - 0.08, y + height - 0.1, drains[0] + 0.08, y + height + 0.4)
+        span('M2', drains[0] - 0.11, y + 0.3, drains[0] + 0.11, y + height - 0.3)
 
-    stub(sources[0], y + 0.45, s)
-    stub(drains[0], y + height - 0.45, d)
-    stub(xg, y + height + 0.48, g)
+    stub(at(sources[0]), y + 0.45, s)
+    stub(at(drains[0]), y + height - 0.45, d)
+    stub(at(xg), y + height + 0.48, g)
     return width, height
 
 
-# ---------------------------------------------------------------- follower array
-# One row of 39 slots at 3.2 um: ABCDDCBA four times, with dummies at both
-# ends and tap columns between the quarters and at the ends, because 50 um
-# fingers are too tall for latch-up taps along the top and bottom alone.
-# A and B are M1 and M2 of REF, C and D of FB.
+# ---------------------------------------------------------------- floor plan
+# REF is drawn left of the axis and FB right of it. Every block of one
+# channel is the mirror image of the other's, and in the shared arrays a
+# group of one channel mirrors the same group of the other.
 
-PITCH = 3.2
+Y_SERVO = 0.0
+Y_SINK = 44.0
+Y_CASCODE = Y_SINK + 17.0
 Y_ARRAY = 86.0
-Y_BIAS = Y_ARRAY + 64.5
-Y_COUPLING = Y_ARRAY + 73.0
-HV = dict(w='100u', l='0.5u', ng=2)
-array = ['tap', 'dummy'] + (list('ABCDDCBA') + ['tap']) * 4
-array[-1:] = ['dummy', 'tap']
+Y_HOLD = 41.0
+Y_BIAS = Y_ARRAY + 73.5
+Y_COUPLING = Y_ARRAY + 81.0
 
-vss_array = bus(Rail, Y_ARRAY - 1.8, name='VSS')
-# Track order is mirrored (REF, REF, FB, FB) so that each channel's nets see
-# the same neighbours. The follower gates sit 3 um apart from the rest.
-source = {net: bus(Track, Y_ARRAY - 3.6 - 1.2 * n, name)
-          for n, (net, name) in enumerate([('X_REF', 'X_REF'), ('Y_REF', None), ('Y_FB', None), ('X_FB', 'X_FB')])}
-gate = {net: bus(Track, Y_ARRAY + offset, name)
-        for offset, net, name in [(51.6, 'G_REF', 'G_REF'), (54.6, 'gate_REF', None), (57.6, 'gate_FB', None),
-                                  (60.6, 'G_FB', 'G_FB'), (61.8, 'VDD', 'VDD')]}
-groups = {'A': ('X_REF', 'gate_REF'), 'B': ('Y_REF', 'G_REF'), 'C': ('X_FB', 'gate_FB'), 'D': ('Y_FB', 'G_FB')}
+# vertical links each side: X, Y, VDD and the VSS spine
+X_LINK, Y_LINK, VDD_LINK, SPINE = 79.0, 80.5, 82.0, 86.0
 
-half = len(array) * PITCH / 2
-box('TGO', -half, Y_ARRAY - 0.8, half, Y_ARRAY + 50.8)
-for slot, kind in enumerate(array):
-    center = (slot - (len(array) - 1) / 2) * PITCH
-    if kind == 'tap':
-        place('ptap1', center - 0.5, Y_ARRAY, w='1u', l='50u')
-        box('M1', center - 0.3, Y_ARRAY - 1.8, center + 0.3, Y_ARRAY + 1.0)
-        vss_array.xs.append(center)
-    elif kind == 'dummy':
-        mos('nmosHV', center - 1.03, Y_ARRAY, **HV, s=vss_array, dummy=True)
-    else:
-        x_net, g_net = groups[kind]
-        mos('nmosHV', center - 1.03, Y_ARRAY, **HV, s=source[x_net], d=gate['VDD'], g=gate[g_net], gate_x=-0.3)
-
-
-# ---------------------------------------------------------------- tail array
-# Twenty columns of a 10/4 sink under a 10/1 cascode, one column per tail
-# unit. P and Q are the follower and replica tails of REF, R and S of FB.
-# The fifth units sit at the middle in mirror order. Each tail's midpoints
-# join on its own Metal3 track between the rows.
-
-COLUMN = 6.9
-Y_SINK, Y_CASCODE = 42.0, 59.0
-tails = ['dummy'] + list('PQRSSRQP') + list('PQSR') + list('PQRSSRQP') + ['dummy']
-drain_of = {'P': 'X_REF', 'Q': 'Y_REF', 'R': 'X_FB', 'S': 'Y_FB'}
-
-vss_tail = bus(Rail, Y_SINK - 1.8)
-vss_tail_top = bus(Rail, Y_CASCODE + 11.7)
-vbn = bus(Track, Y_SINK + 10.48, 'VBN')
-node = {kind: bus(Track, Y_SINK + 11.7 + 1.2 * n) for n, kind in enumerate('PQRS')}
-vbnc = bus(Track, Y_CASCODE + 13.0, 'VBNC')
-drain = {net: bus(Track, Y_CASCODE + 14.2 + 1.2 * n) for n, net in enumerate(['X_REF', 'Y_REF', 'Y_FB', 'X_FB'])}
-
-half = len(tails) * COLUMN / 2
-box('TGO', -half, Y_SINK - 0.8, half, Y_CASCODE + 10.8)
-for column, kind in enumerate(tails):
-    left = (column - (len(tails) - 1) / 2) * COLUMN - 3.03
-    dummy = kind == 'dummy'
-    mos('nmosHV', left, Y_SINK, '10u', '4u', 1, s=vss_tail, d=Y_CASCODE + 0.45,
-        g=None if dummy else vbn, dummy=dummy)
-    mos('nmosHV', left + 4.38, Y_CASCODE, '10u', '1u', 1, d=None if dummy else drain[drain_of[kind]],
-        g=None if dummy else vbnc, dummy=dummy)
-    if not dummy:
-        node[kind].land(left + 4.53)
-for x in (-half - 0.9, half + 0.9):
-    box('M1', x - 0.2, Y_SINK - 1.8, x + 0.2, Y_CASCODE + 11.7)
-    vss_tail.xs.append(x)
-    vss_tail_top.xs.append(x)
+# tracking transconductor of the next pass, one a side (inner x, outer x, bottom, top)
+RESERVED = (126.0, 186.0, 135.0, 170.0)
 
 
 # ---------------------------------------------------------------- servo amplifiers
-# One row a side, mirrored about the axis: the shared VDD well (load, tail,
-# tail cascode), the input pair in its own well on the tail node, then the
-# NMOS mirror and second stage.
+# One row a side: the shared VDD well (load, tail, tail cascode), the input
+# pair in its own well on the tail node, then the NMOS mirror and second
+# stage. Each side's tracks sit between grounded spares, and the spares meet
+# at the axis, where a Metal4 strap takes them to VSS.
 
-Y_SERVO = 0.0
 GAP = 6.0
 vdd_servo = bus(Track, Y_SERVO - 3.6)
 vbp = bus(Track, Y_SERVO + 30.0, 'VBP')
 vbpc = bus(Track, Y_SERVO + 31.2, 'VBPC')
 ntap_vdd = bus(Rail, Y_SERVO - 1.8, tap='ntap1')
 ntap_vdd_top = bus(Rail, Y_SERVO + 25 + 1.7, tap='ntap1')
+servo_spares = [bus(Track, Y_SERVO + 32.4), bus(Track, Y_SERVO + 40.8)]
 servo = {}
 
 
@@ -267,7 +247,7 @@ def put(pcell, w, l, ng, **terminals):
     """Next device of the row, outward from the axis."""
     global u
     width = device(pcell, w, l, ng)[3]
-    mos(pcell, u if sign > 0 else -u - width, Y_SERVO, w, l, ng, **terminals)
+    mos(pcell, u if sign > 0 else -u - width, Y_SERVO, w, l, ng, mirror=sign < 0, **terminals)
     u += width + 1.0
 
 
@@ -288,7 +268,7 @@ def group(rails, height, well, shared=False):
 
 
 for side, sign in (('REF', -1), ('FB', 1)):
-    net = {name: bus(Track, Y_SERVO + 32.4 + 1.2 * n, name=f'ENV_{side}' if name == 'OUT' else None)
+    net = {name: bus(Track, Y_SERVO + 33.6 + 1.2 * n, name=f'ENV_{side}' if name == 'OUT' else None)
            for n, name in enumerate(['stail', 'Y', 'XF', 'd1', 'o1', 'OUT'])}
     net['tail'] = bus(Track, Y_SERVO - 4.8)
     servo[side] = net
@@ -325,19 +305,143 @@ for side, sign in (('REF', -1), ('FB', 1)):
     group([vss_servo, vss_servo_top], 26.0, False)
 
 
-# ---------------------------------------------------------------- capacitor blocks
-# Top plates join on TopMetal1 across the middle of each gap, bottom plates
-# on Metal5 near the corners.
 
-def capacitors(x_inner, y_bottom, size, pitch, columns, rows, sign):
-    """Unit origins of a block that grows away from the axis."""
-    units = []
-    for row in range(rows):
-        for column in range(columns):
-            x = x_inner + column * pitch
-            units.append((x if sign > 0 else -x - size, y_bottom + row * pitch))
-            place('cmim', *units[-1], w=f'{size}u', l=f'{size}u')
-    return units
+# ---------------------------------------------------------------- tail array
+# 23 columns of a 10/4 sink under a 10/1 cascode, one column per tail unit,
+# with dummies at both ends and at the axis. P and Q are the follower and
+# replica tails of REF, R and S of FB. Each tail has its centroid on the
+# axis, no unit stands beside its own kind, and each kind has one side on a
+# dummy, four on each of two other kinds and one on the last. 16 of the 20
+# units face their counterpart of the other channel across the axis. Each
+# tail's midpoints join on their own track between the rows, in an order
+# that reads the same with the channels exchanged.
+
+COLUMN = 6.2
+tails = ['dummy'] + list('PQSRQSRPRS') + ['dummy'] + list('QPRPSQPQSR') + ['dummy']
+drain_of = {'P': 'X_REF', 'Q': 'Y_REF', 'R': 'X_FB', 'S': 'Y_FB'}
+
+vss_tail = bus(Rail, Y_SINK - 1.8)
+vss_tail_top = bus(Rail, Y_CASCODE + 11.7)
+vbn = bus(Track, Y_SINK + 10.48, 'VBN')
+node = {kind: bus(Track, Y_SINK + 11.7 + 1.2 * n) for n, kind in enumerate('PQSR')}
+vbnc = bus(Track, Y_CASCODE + 13.0, 'VBNC')
+
+
+# ---------------------------------------------------------------- hold and source bundle
+# X and Y of both channels run between the tail array and the follower
+# array: REF's pair, then FB's pair, each between grounded spares. The
+# follower sources reach down and the cascode drains up (on Metal4) to the
+# bundle's far edge, so every stub of a kind crosses the same tracks.
+
+Y_BUNDLE = Y_CASCODE + 14.2
+spare_low = bus(Track, Y_BUNDLE)
+hold = {'X_REF': bus(Track, Y_BUNDLE + 1.2, 'X_REF'), 'Y_REF': bus(Track, Y_BUNDLE + 2.4)}
+spare_middle = bus(Track, Y_BUNDLE + 3.6)
+hold.update({'X_FB': bus(Track, Y_BUNDLE + 4.8, 'X_FB'), 'Y_FB': bus(Track, Y_BUNDLE + 6.0)})
+spare_high = bus(Track, Y_BUNDLE + 7.2)
+
+half = len(tails) * COLUMN / 2
+box('TGO', -half - 0.5, Y_SINK - 0.8, half + 0.5, Y_CASCODE + 10.8)
+for column, kind in enumerate(tails):
+    center = (column - (len(tails) - 1) / 2) * COLUMN
+    mirror = center < 0
+    sink_x = center - 1.65 if mirror else center - 3.03
+    cascode_x = center - 3.03 if mirror else center + 1.35
+    if abs(center) < 0.01:
+        sink_x, cascode_x = -2.34, -0.84
+    if kind == 'dummy':
+        mos('nmosHV', sink_x, Y_SINK, '10u', '4u', 1, s=vss_tail, dummy=True, mirror=mirror)
+        mos('nmosHV', cascode_x, Y_CASCODE, '10u', '1u', 1, d=vss_tail_top, dummy=True, mirror=mirror)
+        continue
+    mos('nmosHV', sink_x, Y_SINK, '10u', '4u', 1, s=vss_tail, d=Y_CASCODE + 0.45, g=vbn, mirror=mirror)
+    mos('nmosHV', cascode_x, Y_CASCODE, '10u', '1u', 1, d=Through(hold[drain_of[kind]], spare_high.y, 'M4'),
+        g=vbnc, mirror=mirror)
+    node[kind].land(center + (-1.50 if mirror else 1.50))
+for x in (-half - 0.9, half + 0.9):
+    box('M1', x - 0.2, Y_SINK - 1.8, x + 0.2, Y_CASCODE + 11.7)
+    vss_tail.xs.append(x)
+    vss_tail_top.xs.append(x)
+
+
+# ---------------------------------------------------------------- follower array
+# One row of 45 slots at 3.2 um. Tap columns sit at both ends and between the
+# quarters, because 50 um fingers are too tall for taps along the top and
+# bottom alone, and a dummy stands on both sides of every tap column. The
+# quarters rotate the group order (ABCD, BCDA, DABC, CDAB, each followed by
+# its reverse), so every group has two dummy sides, two sides on its own
+# kind and six on each of two other kinds, and each kind keeps its centroid
+# and second moment at the axis. A and B are M1 and M2 of REF, C and D of FB,
+# and C mirrors A and D mirrors B across the axis.
+
+PITCH = 3.2
+HV = dict(w='100u', l='0.5u', ng=2)
+quarters = ['ABCDDCBA', 'BCDAADCB', 'DABCCBAD', 'CDABBADC']
+array = ['tap']
+for quarter in quarters:
+    array += ['dummy', *quarter, 'dummy', 'tap']
+
+vss_array = bus(Rail, Y_ARRAY - 1.8, name='VSS')
+vdd_array = bus(Track, Y_ARRAY + 49.55, 'VDD')
+
+# Follower gates: two levels, each split at the axis. REF takes the lower
+# level on the left and the upper on the right, FB the reverse, so both
+# gates have four short and four long stubs and cross once in the middle.
+# Spares at 3 um shield them from each other. The replica gates follow,
+# reached by stubs that run on to the top spare.
+Y_GATE = Y_ARRAY + 55.5
+gate_spares = [bus(Track, Y_ARRAY + 52.5), bus(Track, Y_GATE + 3.0, span=(-SPINE - 0.5, -5.2)),
+               bus(Track, Y_GATE + 3.0, span=(5.2, SPINE + 0.5)), bus(Track, Y_GATE + 9.0)]
+low_gate = {'REF': bus(Track, Y_GATE), 'FB': bus(Track, Y_GATE)}
+high_gate = {'REF': bus(Track, Y_GATE + 6.0), 'FB': bus(Track, Y_GATE + 6.0)}
+replica_gate = {'REF': bus(Track, Y_GATE + 10.5, 'G_REF'), 'FB': bus(Track, Y_GATE + 13.5, 'G_FB')}
+gate_spares += [bus(Track, Y_GATE + 12.0), bus(Track, Y_GATE + 15.0)]
+y_top = gate_spares[-1].y
+
+half = len(array) * PITCH / 2
+box('TGO', -half, Y_ARRAY - 0.8, half, Y_ARRAY + 50.8)
+for slot, kind in enumerate(array):
+    center = (slot - (len(array) - 1) / 2) * PITCH
+    mirror = center < 0
+    if kind == 'tap':
+        place('ptap1', center - 0.5, Y_ARRAY, w='1u', l='50u')
+        box('M1', center - 0.3, Y_ARRAY - 1.8, center + 0.3, Y_ARRAY + 1.0)
+        vss_array.xs.append(center)
+    elif kind == 'dummy':
+        mos('nmosHV', center - 1.03, Y_ARRAY, **HV, s=vss_array, dummy=True, mirror=mirror)
+    else:
+        channel = 'REF' if kind in 'AB' else 'FB'
+        source = hold[('X_' if kind in 'AC' else 'Y_') + channel]
+        if kind in 'AC':
+            gate = low_gate[channel] if mirror == (channel == 'REF') else high_gate[channel]
+        else:
+            gate = Through(replica_gate[channel], y_top)
+        mos('nmosHV', center - 1.03, Y_ARRAY, **HV, s=Through(source, spare_low.y), d=vdd_array, g=gate,
+            gate_x=-0.3, mirror=mirror)
+
+# crossing of the two follower gates at the axis
+low_gate['REF'].xs.append(-2.0)
+high_gate['REF'].xs.append(-2.0)
+via(-2.0, low_gate['REF'].y, 'M3', 'M4')
+via(-2.0, high_gate['REF'].y, 'M3', 'M4')
+wire('M4', -2.0, low_gate['REF'].y, high_gate['REF'].y, 0.15)
+high_gate['FB'].xs.append(-3.6)
+low_gate['FB'].xs.append(3.6)
+y_bridge = gate_spares[1].y
+for x, y in ((-3.6, high_gate['FB'].y), (3.6, low_gate['FB'].y)):
+    via(x, y, 'M3', 'M4')
+    via(x, y_bridge, 'M4', 'M5')
+    wire('M4', x, y, y_bridge, 0.15)
+box('M5', -3.75, y_bridge - 0.15, 3.75, y_bridge + 0.15)
+
+
+# ---------------------------------------------------------------- coupling capacitors
+# C_C above the follower array, three by two a side, top plates on the gate.
+# The gate rises on TopMetal1 from the lower gate level beyond the other
+# channel's track. A grounded TopMetal1 and Metal5 shield runs up the axis
+# between the blocks.
+
+C_SIZE, C_PITCH, C_INNER = 36.5, 39.5, 7.62
+RISER = 66.0
 
 
 def join_plates(units, size, pitch, top=True, bottom=True):
@@ -356,33 +460,51 @@ def join_plates(units, size, pitch, top=True, bottom=True):
                     box('M5', x + 1, y + size, x + 4, other_y)
 
 
-# ---------------------------------------------------------------- coupling capacitors
-# C_C above the follower array, three by two a side, top plates on the gate.
-# The gate comes straight up from its Metal3 track on TopMetal1.
-
 for side, sign in (('REF', -1), ('FB', 1)):
-    units = capacitors(3.0, Y_COUPLING, 36.5, 39.5, 3, 2, sign)
-    join_plates(units, 36.5, 39.5)
-    label('M5', f'RF_{side}', units[0][0] + 18, units[0][1] - 0.3)
+    units = []
+    for row in range(2):
+        for column in range(3):
+            inner = C_INNER + column * C_PITCH
+            units.append((inner if sign > 0 else -inner - C_SIZE, Y_COUPLING + row * C_PITCH))
+            place('cmim', *units[-1], w=f'{C_SIZE}u', l=f'{C_SIZE}u')
+    join_plates(units, C_SIZE, C_PITCH)
+    label('M5', f'RF_{side}', (C_INNER + 18) * sign, Y_COUPLING - 0.3)
 
     # gate riser and R_B
-    riser = gate[f'gate_{side}']
-    riser.xs.append(20 * sign)
-    via(20 * sign, riser.y, 'M3', 'TM1', 2)
-    box('TM1', 20 * sign - 1, riser.y - 1.05, 20 * sign + 1, Y_COUPLING + 2)
-    place('rhigh', 25 * sign - 1, Y_BIAS, w='2u', l='4.2u', b='0')
-    via(25 * sign, Y_BIAS - 0.2, 'M1', 'TM1', 2)
-    box('TM1', 20 * sign, Y_BIAS - 1.2, 25 * sign, Y_BIAS + 0.8)
-    via(25 * sign, Y_BIAS + 4.4, 'M1', 'M4', 2)
-box('M4', -25.4, Y_BIAS + 4.0, 25.4, Y_BIAS + 4.8)
+    riser = low_gate[side]
+    riser.xs.append(RISER * sign)
+    via(RISER * sign, riser.y, 'M3', 'TM1', 2)
+    box('TM1', RISER * sign - 1, riser.y - 1.05, RISER * sign + 1, Y_COUPLING + 2)
+    resistor = (RISER + 3) * sign
+    place('rhigh', resistor - 1, Y_BIAS, w='2u', l='4.2u', b='0')
+    via(resistor, Y_BIAS - 0.2, 'M1', 'TM1', 2)
+    box('TM1', RISER * sign, Y_BIAS - 1.25, resistor, Y_BIAS + 0.85)
+    via(resistor, Y_BIAS + 4.4, 'M1', 'M4', 2)
+box('M4', -RISER - 3.4, Y_BIAS + 4.0, RISER + 3.4, Y_BIAS + 4.8)
 label('M4', 'VB', 0, Y_BIAS + 4.4)
+
+gate_spares[-1].xs.append(0.0)
+via(0.0, y_top, 'M3', 'TM1', 2)
+y_shield = Y_COUPLING + C_PITCH + C_SIZE + 0.6
+box('M5', -0.5, y_top, 0.5, y_shield)
+box('TM1', -0.82, y_top, 0.82, y_shield)
 
 
 # ---------------------------------------------------------------- hold and filter capacitors
 # C_H (rows 0 and 1) and C_F (row 2) beside the tail array, with R_F and the
 # servo's Miller capacitor and zero resistor further out.
 
-Y_HOLD = 41.0
+def capacitors(x_inner, y_bottom, size, pitch, columns, rows, sign):
+    """Unit origins of a block that grows away from the axis."""
+    units = []
+    for row in range(rows):
+        for column in range(columns):
+            x = x_inner + column * pitch
+            units.append((x if sign > 0 else -x - size, y_bottom + row * pitch))
+            place('cmim', *units[-1], w=f'{size}u', l=f'{size}u')
+    return units
+
+
 for side, sign in (('REF', -1), ('FB', 1)):
     units = capacitors(84.0, Y_HOLD, 25.8, 28.5, 2, 3, sign)
     join_plates(units[:4], 25.8, 28.5, bottom=False)
@@ -391,11 +513,11 @@ for side, sign in (('REF', -1), ('FB', 1)):
     net = servo[side]
     inner, outer = units[0][0] + (25.8 if sign < 0 else 0), units[1][0] + (0 if sign < 0 else 25.8)
 
-    # X from the tail array to C_H
-    x_link = 81 * sign
-    drain[f'X_{side}'].xs.append(x_link)
-    via(x_link, drain[f'X_{side}'].y, 'M3', 'M4', 2)
-    wire('M4', x_link, drain[f'X_{side}'].y, Y_HOLD + 13)
+    # X from the bundle to C_H
+    x_link = X_LINK * sign
+    hold[f'X_{side}'].xs.append(x_link)
+    via(x_link, hold[f'X_{side}'].y, 'M3', 'M4', 2)
+    wire('M4', x_link, hold[f'X_{side}'].y, Y_HOLD + 13)
     via(x_link, Y_HOLD + 13, 'M4', 'TM1', 2)
     box('TM1', x_link, Y_HOLD + 12, inner + 1.5 * sign, Y_HOLD + 14)
 
@@ -441,19 +563,43 @@ for side, sign in (('REF', -1), ('FB', 1)):
 
 
 # ---------------------------------------------------------------- links between blocks
+# Each side's X and Y leave their bundle beyond the other channel's tracks,
+# so every link crosses one spare there. The VSS spine grounds every spare,
+# the rails and the C_H bottom plates.
 
 for side, sign in (('REF', -1), ('FB', 1)):
-    link(40 * sign, source[f'X_{side}'], drain[f'X_{side}'])
-    link(44 * sign, source[f'Y_{side}'], drain[f'Y_{side}'])
-    link(72 * sign, drain[f'Y_{side}'], servo[side]['Y'])
-    link(79 * sign, gate['VDD'], vdd_servo)
-    link(77.8 * sign, vss_array, vss_tail)
-    via(77.8 * sign, Y_HOLD + 4, 'M4', 'M5', 2)
-    box('M5', 77.8 * sign, Y_HOLD + 3, 83.4 * sign, Y_HOLD + 5)
+    link(Y_LINK * sign, hold[f'Y_{side}'], servo[side]['Y'])
+    link(VDD_LINK * sign, vdd_array, vdd_servo)
+    near = [spare for spare in gate_spares if spare.span is None or spare.span[0] * sign > 0]
+    link(SPINE * sign, vss_tail_top, spare_low if sign < 0 else spare_high, spare_middle, vss_array, *near)
+    via(SPINE * sign, Y_HOLD + 32.0, 'M4', 'M5', 2)
+link(0.0, *servo_spares, vss_tail)
+
+# spans of the spares
+reach = max(max(hold['X_REF'].xs), max(hold['Y_REF'].xs)) + 1.0
+spare_low.span = (-SPINE - 0.5, reach)
+spare_high.span = (-reach, SPINE + 0.5)
+for spare in [spare_middle, *gate_spares]:
+    spare.span = spare.span or (-SPINE - 0.5, SPINE + 0.5)
+for spare in servo_spares:
+    spare.span = (-174.0, 174.0)
+
+
+# ---------------------------------------------------------------- reserved area
+# The tracking transconductor of each channel goes here in a later pass.
+
+reserved = pya.Region()
+for sign in (-1, 1):
+    reserved.insert(pya.DBox(RESERVED[0] * sign, RESERVED[2], RESERVED[1] * sign, RESERVED[3]).to_itype(layout.dbu))
 
 
 # ---------------------------------------------------------------- write
 
 for one in BUSES:
     one.draw()
+drawn = pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS['M1'])))
+for layer in ('Activ', 'GatPoly', 'M2', 'M3', 'M4', 'M5', 'TM1'):
+    drawn += pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+if not (drawn & reserved).is_empty():
+    sys.exit('core.py: a shape lies in the area reserved for the tracking transconductor')
 layout.write(sys.argv[1])
