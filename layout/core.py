@@ -71,8 +71,8 @@ def device(pcell, w, l, ng):
 # it is given a fixed span.
 
 class Track:
-    def __init__(self, y, name=None, span=None):
-        self.y, self.name, self.span, self.xs = y, name, span, []
+    def __init__(self, y, name=None, span=None, width=0.6):
+        self.y, self.name, self.span, self.width, self.xs = y, name, span, width, []
 
     def land(self, x, layer='M2'):
         self.xs.append(x)
@@ -83,7 +83,7 @@ class Track:
 
     def draw(self):
         left, right = self.ends()
-        box('M3', left, self.y - 0.3, right, self.y + 0.3)
+        box('M3', left, self.y - self.width / 2, right, self.y + self.width / 2)
         if self.name:
             label('M3', self.name, left + 0.3, self.y)
 
@@ -386,13 +386,14 @@ vdd_array = bus(Track, Y_ARRAY + 49.55, 'VDD')
 # Follower gates: two levels, each split at the axis. REF takes the lower
 # level on the left and the upper on the right, FB the reverse, so both
 # gates have four short and four long stubs and cross once in the middle.
-# Spares at 3 um shield them from each other. The replica gates follow,
-# reached by stubs that run on to the top spare.
+# Spares at 3 um keep them apart, and the gate tracks are drawn 0.3 um wide
+# to save area capacitance. The replica gates follow, reached by stubs that
+# run on to the top spare.
 Y_GATE = Y_ARRAY + 55.5
 gate_spares = [bus(Track, Y_ARRAY + 52.5), bus(Track, Y_GATE + 3.0, span=(-SPINE - 0.5, -5.2)),
                bus(Track, Y_GATE + 3.0, span=(5.2, SPINE + 0.5)), bus(Track, Y_GATE + 9.0)]
-low_gate = {'REF': bus(Track, Y_GATE), 'FB': bus(Track, Y_GATE)}
-high_gate = {'REF': bus(Track, Y_GATE + 6.0), 'FB': bus(Track, Y_GATE + 6.0)}
+low_gate = {'REF': bus(Track, Y_GATE, width=0.3), 'FB': bus(Track, Y_GATE, width=0.3)}
+high_gate = {'REF': bus(Track, Y_GATE + 6.0, width=0.3), 'FB': bus(Track, Y_GATE + 6.0, width=0.3)}
 replica_gate = {'REF': bus(Track, Y_GATE + 10.5, 'G_REF'), 'FB': bus(Track, Y_GATE + 13.5, 'G_FB')}
 gate_spares += [bus(Track, Y_GATE + 12.0), bus(Track, Y_GATE + 15.0)]
 y_top = gate_spares[-1].y
