@@ -436,39 +436,25 @@ box('M5', -3.75, y_bridge - 0.15, 3.75, y_bridge + 0.15)
 
 
 # ---------------------------------------------------------------- coupling capacitors
-# C_C above the follower array, three by two a side, top plates on the gate.
-# The gate rises on TopMetal1 from the lower gate level beyond the other
-# channel's track. A grounded TopMetal1 and Metal5 shield runs up the axis
-# between the blocks.
+# C_C above the follower array, three by two a side. The units sit at the
+# MIM spacing under one top-plate sheet and over one bottom-plate sheet, so
+# only the block's outline adds edge capacitance to the gate. The gate rises
+# on TopMetal1 from the lower gate level beyond the other channel's track.
+# A grounded TopMetal1 and Metal5 shield runs up the axis between the blocks.
 
-C_SIZE, C_PITCH, C_INNER = 36.5, 39.5, 7.62
+C_SIZE, C_PITCH, C_INNER = 36.5, 37.1, 7.62
 RISER = 66.0
 
-
-def join_plates(units, size, pitch, top=True, bottom=True):
-    middle = size / 2
-    for x, y in units:
-        for other_x, other_y in units:
-            if abs(other_x - x - pitch) < 0.01 and other_y == y:
-                if top:
-                    box('TM1', x + size - 1.5, y + middle - 2, other_x + 1.5, y + middle + 2)
-                if bottom:
-                    box('M5', x + size, y + 1, other_x, y + 4)
-            if other_x == x and abs(other_y - y - pitch) < 0.01:
-                if top:
-                    box('TM1', x + middle - 2, y + size - 1.5, x + middle + 2, other_y + 1.5)
-                if bottom:
-                    box('M5', x + 1, y + size, x + 4, other_y)
-
-
 for side, sign in (('REF', -1), ('FB', 1)):
-    units = []
     for row in range(2):
         for column in range(3):
             inner = C_INNER + column * C_PITCH
-            units.append((inner if sign > 0 else -inner - C_SIZE, Y_COUPLING + row * C_PITCH))
-            place('cmim', *units[-1], w=f'{C_SIZE}u', l=f'{C_SIZE}u')
-    join_plates(units, C_SIZE, C_PITCH)
+            place('cmim', inner if sign > 0 else -inner - C_SIZE, Y_COUPLING + row * C_PITCH,
+                  w=f'{C_SIZE}u', l=f'{C_SIZE}u')
+    outer = C_INNER + 2 * C_PITCH + C_SIZE
+    height = C_PITCH + C_SIZE
+    box('TM1', (C_INNER - 0.02) * sign, Y_COUPLING - 0.02, (outer + 0.02) * sign, Y_COUPLING + height + 0.02)
+    box('M5', (C_INNER - 0.6) * sign, Y_COUPLING - 0.6, (outer + 0.6) * sign, Y_COUPLING + height + 0.6)
     label('M5', f'RF_{side}', (C_INNER + 18) * sign, Y_COUPLING - 0.3)
 
     # gate riser and R_B
@@ -494,6 +480,22 @@ box('TM1', -0.82, y_top, 0.82, y_shield)
 # ---------------------------------------------------------------- hold and filter capacitors
 # C_H (rows 0 and 1) and C_F (row 2) beside the tail array, with R_F and the
 # servo's Miller capacitor and zero resistor further out.
+
+def join_plates(units, size, pitch, top=True, bottom=True):
+    middle = size / 2
+    for x, y in units:
+        for other_x, other_y in units:
+            if abs(other_x - x - pitch) < 0.01 and other_y == y:
+                if top:
+                    box('TM1', x + size - 1.5, y + middle - 2, other_x + 1.5, y + middle + 2)
+                if bottom:
+                    box('M5', x + size, y + 1, other_x, y + 4)
+            if other_x == x and abs(other_y - y - pitch) < 0.01:
+                if top:
+                    box('TM1', x + middle - 2, y + size - 1.5, x + middle + 2, other_y + 1.5)
+                if bottom:
+                    box('M5', x + 1, y + size, x + 4, other_y)
+
 
 def capacitors(x_inner, y_bottom, size, pitch, columns, rows, sign):
     """Unit origins of a block that grows away from the axis."""
