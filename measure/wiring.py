@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# wiring.py  extracted wiring capacitance of named nets
+# wiring.py  extracted capacitance of the channels' matched nets
 # ---------------------------------------------------------------------------
 import argparse
 import re
@@ -43,21 +43,54 @@ def net_capacitance(lines, nets):
     return totals
 
 
+def largest_difference(pairs):
+    """Name and size of the largest REF to FB difference, in % of the smaller net."""
+    worst, largest = None, -1.0
+    for name, (ref, fb) in pairs.items():
+        if min(ref, fb) <= 0.0:
+            raise MeasureError(f"{name}: a net without capacitance")
+        difference = 100.0 * abs(ref - fb) / min(ref, fb)
+        if difference > largest:
+            worst, largest = name, difference
+    if worst is None:
+        raise MeasureError("no matched nets to compare")
+    return worst, largest
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="measure.wiring")
     parser.add_argument("netlist")
-    parser.add_argument("figures", nargs="+", metavar="FIGURE=NET", help="print the net's capacitance in fF as FIGURE")
+    parser.add_argument("pairs", nargs="+", metavar="NAME=REF_NET,FB_NET",
+                        help="print both nets' capacitance in fF as NAME_ref_ff and NAME_fb_ff")
     arguments = parser.parse_args(argv)
-    pairs = [pair.split("=", 1) for pair in arguments.figures]
-    if any(len(pair) != 2 for pair in pairs):
-        raise MeasureError("each figure must be given as FIGURE=NET")
+    nets = {}
+    for text in arguments.pairs:
+        name, _, both = text.partition("=")
+        pair = both.split(",")
+        if not name or len(pair) != 2 or not all(pair):
+            raise MeasureError(f"'{text}' is not NAME=REF_NET,FB_NET")
+        nets[name] = pair
     try:
         with open(arguments.netlist) as netlist:
             lines = netlist.read().splitlines()
     except OSError as error:
         raise MeasureError(f"{arguments.netlist}: {error.strerror}") from None
-    totals = net_capacitance(lines, [net for _, net in pairs])
-    return {figure: totals[net.lower()] * 1e15 for figure, net in pairs}
+
+    totals = net_capacitance(lines, [net for pair in nets.values() for net in pair])
+    farads = {name: tuple(totals[net.lower()] for net in pair) for name, pair in nets.items()}
+    worst, largest = largest_difference(farads)
+
+    # net names beside each figure, for the log
+    for name, (ref, fb) in farads.items():
+        print(f"# {name}: {nets[name][0]} {ref * 1e15:.2f} fF, {nets[name][1]} {fb * 1e15:.2f} fF")
+    print(f"# largest difference on {worst}")
+
+    figures = {}
+    for name, (ref, fb) in farads.items():
+        figures[f"{name}_ref_ff"] = ref * 1e15
+        figures[f"{name}_fb_ff"] = fb * 1e15
+    figures["match_pct"] = largest
+    return figures
 
 
 if __name__ == "__main__":
