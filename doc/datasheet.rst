@@ -565,7 +565,7 @@ Crossover and margin are calculated from the fitted delays and checked by a 5 mV
 12. Layout
 ==========
 
-Both channels, their servos and their capacitors form the drawn cell ``core``, 384 x 241 um (92,525 um2), which ``layout/core.py`` places from the kit's PCells. The M1 and M2 finger groups of both channels share one common-centroid row with dummies at both ends, the four tails and the two servo input pairs sit in their own centroids, and the capacitor units are mirrored about the core's axis. ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match, and the extracted core has 224 devices. Each follower gate carries 126.2 and 127.1 fF of extracted capacitance (RF_REF and RF_FB) against a 100 fF aim, of which about 66 fF is Magic's own capacitance of the sixteen M1 fingers. The channel match ENV_REF - ENV_FB on the core alone is at most 0.11 mV. The bias block and the difference amplifier are not drawn.
+Both channels, their servos and their capacitors form the drawn cell ``core``, 384 x 246 um (94,678 um2), which ``layout/core.py`` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image, also in the shared arrays, where each group of one channel faces its counterpart of the other. The M1 and M2 finger groups share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, so every group type has the same neighbours. The four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, a grounded shield runs between the two C_C blocks, and an area of 60 x 35 um is kept free on each side for a tracking transconductor. ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match, and the extracted core has 238 devices (run G). Each follower gate carries 115.7 and 115.8 fF of extracted capacitance (RF_REF and RF_FB) against a 100 fF aim, of which about 68 fF is Magic's own capacitance of the sixteen M1 fingers (Follower gate wiring, Section 2). The matched nets of the two channels (gate, X, XF, Y, G and ENV) differ by at most 0.34 % in extracted capacitance, and the channel match ENV_REF - ENV_FB on the core alone is at most 0.003 mV. The bias block and the difference amplifier are not drawn.
 
 .. image:: img/core_layout.png
    :width: 520
@@ -594,7 +594,7 @@ Three faults are planted by ``signoff run`` as ``[[fault]]`` entries, each a pat
    * - gate_route_detour
      - the RF_REF follower gate routed round the core on Metal1, which LVS cannot see
      - core_match
-     - 18.85 mV at 0.6 V peak
+     - 19.05 mV at 0.6 V peak, run G
 
 14. Logic
 =========
@@ -624,3 +624,5 @@ Each figure above names one of the runs below. Every run used the extracted core
      - ``make am-sweep``: AM at 0.25, 0.5, 1 and 2 MHz on the transistors at tt, against the tt fit.
    * - F
      - ``signoff sim signoff/birdet.toml BENCH --corner tt`` on copies of the project with each fault's patch applied.
+   * - G
+     - The redrawn core: ``signoff run signoff/core.toml -j 2`` (SIGNOFF OPEN on the two gate wiring rows, 225 s), and ``signoff sim signoff/core.toml match --corner tt`` on a copy of the project with the layout fault's patch applied.

@@ -209,8 +209,9 @@ def mos(pcell, x, y, w, l, ng, s=None, d=None, g=None, dummy=False, gate_x=None,
 
 # ---------------------------------------------------------------- floor plan
 # REF is drawn left of the axis and FB right of it. Every block of one
-# channel is the mirror image of the other's, and in the shared arrays a
-# group of one channel mirrors the same group of the other.
+# channel is the mirror image of the other's. In the follower array each
+# group faces its counterpart of the other channel across the axis, and in
+# the tail array 16 of the 20 units do.
 
 Y_SERVO = 0.0
 Y_SINK = 44.0
@@ -223,7 +224,7 @@ Y_COUPLING = Y_ARRAY + 81.0
 # vertical links each side: X, Y, VDD and the VSS spine
 X_LINK, Y_LINK, VDD_LINK, SPINE = 79.0, 80.5, 82.0, 86.0
 
-# tracking transconductor of the next pass, one a side (inner x, outer x, bottom, top)
+# kept free for each channel's tracking transconductor (inner x, outer x, bottom, top)
 RESERVED = (126.0, 186.0, 135.0, 170.0)
 
 
@@ -305,7 +306,6 @@ for side, sign in (('REF', -1), ('FB', 1)):
     group([vss_servo, vss_servo_top], 26.0, False)
 
 
-
 # ---------------------------------------------------------------- tail array
 # 23 columns of a 10/4 sink under a 10/1 cascode, one column per tail unit,
 # with dummies at both ends and at the axis. P and Q are the follower and
@@ -368,9 +368,9 @@ for x in (-half - 0.9, half + 0.9):
 # quarters, because 50 um fingers are too tall for taps along the top and
 # bottom alone, and a dummy stands on both sides of every tap column. The
 # quarters rotate the group order (ABCD, BCDA, DABC, CDAB, each followed by
-# its reverse), so every group has two dummy sides, two sides on its own
-# kind and six on each of two other kinds, and each kind keeps its centroid
-# and second moment at the axis. A and B are M1 and M2 of REF, C and D of FB,
+# its reverse), so each kind has two sides on a dummy, two on its own kind
+# and six on each of two other kinds, its centroid on the axis and the same
+# second moment as the others. A and B are M1 and M2 of REF, C and D of FB,
 # and C mirrors A and D mirrors B across the axis.
 
 PITCH = 3.2
@@ -438,7 +438,7 @@ box('M5', -3.75, y_bridge - 0.15, 3.75, y_bridge + 0.15)
 # ---------------------------------------------------------------- coupling capacitors
 # C_C above the follower array, three by two a side. The units sit at the
 # MIM spacing under one top-plate sheet and over one bottom-plate sheet, so
-# only the block's outline adds edge capacitance to the gate. The gate rises
+# the gate sees the block's outline instead of every unit's edges. The gate rises
 # on TopMetal1 from the lower gate level beyond the other channel's track.
 # A grounded TopMetal1 and Metal5 shield runs up the axis between the blocks.
 
@@ -470,7 +470,7 @@ for side, sign in (('REF', -1), ('FB', 1)):
 box('M4', -RISER - 3.4, Y_BIAS + 4.0, RISER + 3.4, Y_BIAS + 4.8)
 label('M4', 'VB', 0, Y_BIAS + 4.4)
 
-gate_spares[-1].xs.append(0.0)
+# shield up the axis
 via(0.0, y_top, 'M3', 'TM1', 2)
 y_shield = Y_COUPLING + C_PITCH + C_SIZE + 0.6
 box('M5', -0.5, y_top, 0.5, y_shield)
@@ -567,8 +567,9 @@ for side, sign in (('REF', -1), ('FB', 1)):
 
 # ---------------------------------------------------------------- links between blocks
 # Each side's X and Y leave their bundle beyond the other channel's tracks,
-# so every link crosses one spare there. The VSS spine grounds every spare,
-# the rails and the C_H bottom plates.
+# so every link crosses one spare there. The VSS spine of each side grounds
+# the spares of both bundles, the rails and the C_H bottom plates, and the
+# servo's spares go to VSS at the axis.
 
 for side, sign in (('REF', -1), ('FB', 1)):
     link(Y_LINK * sign, hold[f'Y_{side}'], servo[side]['Y'])
@@ -589,7 +590,8 @@ for spare in servo_spares:
 
 
 # ---------------------------------------------------------------- reserved area
-# The tracking transconductor of each channel goes here in a later pass.
+# The tracking transconductor of each channel goes here in a later pass,
+# and the script stops if any other shape reaches into it.
 
 reserved = pya.Region()
 for sign in (-1, 1):

@@ -23,4 +23,7 @@ view.zoom_fit()
 shown = {1, 5, 8, 10, 30, 50, 67, 126, 31, 36}
 for layer in view.each_layer():
     layer.visible = layer.source_layer in shown and layer.source_datatype == 0
-view.save_image(png, 1000, 620)
+
+# Oversampled, because plain sampling hatches the mirrored half of an array
+# in another phase and it then looks like different devices.
+view.save_image_with_options(png, 1000, 620, 0, 2, 0, pya.DBox(), False)

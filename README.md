@@ -21,7 +21,7 @@ The diagram shows one channel in full and the shared parts once.
        VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator
 ```
 
-Both channels, their servos and their capacitors form the drawn cell `core` (384 x 241 um, 92,525 um2), which `layout/core.py` places from the kit's PCells. The M1 and M2 finger groups of both channels share one common-centroid row with dummies at both ends, the four tails and the two servo input pairs sit in their own centroids, and the capacitor units are mirrored about the core's axis. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
+Both channels, their servos and their capacitors form the drawn cell `core` (384 x 246 um, 94,678 um2), which `layout/core.py` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image. The M1 and M2 finger groups of both channels share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, the four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, a grounded shield separates the two C_C blocks, and an area of 60 x 35 um is kept free on each side for a tracking transconductor. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
 
 ![Core layout](doc/img/core_layout.png)
 
@@ -100,13 +100,13 @@ Each block, bench and script has one home, as the table shows.
 | `signoff/` | `birdet.toml` and `core.toml`, the locked `birdet.limits.toml` and `core.limits.toml`, and `pending` |
 | `corners/` | the crossed-corner configuration and the offset breakdown script, both outside CI |
 | `tests/` | pytest tests, `tests/cases/` with their inputs, `tests/faults/` with planted-fault patches |
-| `doc/` | datasheet, design review, design-failure notes, offset budget, crossed corners, plots and their generator |
+| `doc/` | datasheet, design review, design-failure notes, offset budget, crossed corners, gate wiring, plots and their generator |
 
 `circuits/core.sp` is the drawn cell: both channels with each servo loop open at its replica gate. `birdet_open` in `circuits/birdet.sp` instantiates it and leaves the difference amplifier's feedback open too, and the closed top `birdet` straps all three loops. The loop testbench probes the product netlist through `birdet_open`, so no loop is rebuilt in a testbench. The headroom bench alone builds the top from the schematic channel (`channel` in `circuits/channel.sp`), because it probes devices by name.
 
 ## 6. Measurement code
 
-Figures that need more than `.meas` come from `measure/`: the staircase plateaus and best-fit line, the conversion gain, settling and ripple, start-up and dip recovery times, tail margins, the double-injection loop gain and the extracted gate capacitance. Raw files are read with spicelib's `RawRead`, a kept library that reads ngspice's binary format and reports a truncated binary section as an error. The wrapper in `measure/raw.py` adds the checks that a figure needs: every named trace present, all points there and finite, and time running forward. Any failure makes the post script exit non-zero, which fails the run.
+Figures that need more than `.meas` come from `measure/`: the staircase plateaus and best-fit line, the conversion gain, settling and ripple, start-up and dip recovery times, tail margins, the double-injection loop gain and the extracted capacitance of the channels' matched nets. Raw files are read with spicelib's `RawRead`, a kept library that reads ngspice's binary format and reports a truncated binary section as an error. The wrapper in `measure/raw.py` adds the checks that a figure needs: every named trace present, all points there and finite, and time running forward. Any failure makes the post script exit non-zero, which fails the run.
 
 The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
 
@@ -120,7 +120,7 @@ Three faults are planted by `signoff run` as `[[fault]]` entries, each a patch a
 |---|---|---|---|
 | `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | 28.3 deg at tt |
 | `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | fitted pole 2.95 MHz at tt, agreement 18.8 mV |
-| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 18.85 mV at tt and 0.6 V peak |
+| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 19.05 mV at tt and 0.6 V peak |
 
 Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The figures in the table come from `signoff sim ... --corner tt` on patched copies.
 
@@ -148,4 +148,4 @@ CI takes 41 minutes, over its 30-minute aim. signoff starts the benches in the o
 
 ## 9. Open items
 
-`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Linearity between the staircase's amplitudes exceeds 2 % at fast_hot (2.12 % with eleven amplitudes), and no design change has been tried for it yet. The follower gate capacitance is over its 100 fF aim, and the gap between the schematic's and the extracted conversion gain is not traced. The bias block and the difference amplifier are not drawn. Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes 41 minutes against its 30-minute aim (Section 8).
+`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Linearity between the staircase's amplitudes exceeds 2 % at fast_hot (2.12 % with eleven amplitudes), and no design change has been tried for it yet. The follower gate capacitance is over its 100 fF aim after the three attempts that the note Follower gate wiring records, and the gap between the schematic's and the extracted conversion gain is not traced. The bias block and the difference amplifier are not drawn. Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes 41 minutes against its 30-minute aim (Section 8).
