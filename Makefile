@@ -79,7 +79,7 @@ linearity: $(FITS) | setup model
 polar: $(FIT) | setup model
 	$(PYTHON) model/polar.py --fit $(FIT) --out build/polar --plot doc/img/polar.png
 
-# ---- datasheet records outside CI: supply rejection, input impedance, slew
+# ---- datasheet records outside CI: supply rejection, input impedance, slew, staircase step
 records: setup layout
 	signoff sim records/datasheet.toml psrr --corner tt --at ripple=0.01 --out build/records/psrr_tt
 	signoff sim records/datasheet.toml psrr --corner slow_cold --at ripple=0.01 --out build/records/psrr_slow_cold
@@ -93,7 +93,7 @@ records: setup layout
 	signoff sim records/datasheet.toml slew --corner tt --out build/records/slew_tt
 	signoff sim records/datasheet.toml slew --corner slow_cold --out build/records/slew_slow_cold
 	signoff sim records/datasheet.toml slew --corner fast_hot --out build/records/slew_fast_hot
-	signoff sim records/linearity.toml staircase_fine --corner fast_hot --out build/records/staircase_fine_fast_hot
+	signoff sim signoff/birdet.toml staircase --corner fast_hot --at step=25p --out build/records/staircase_step25_fast_hot
 	$(PYTHON) records/plots.py build/records/psrr_tt build/records/psrr_slow_cold build/records/psrr_fast_hot build/records/psrr_tt_mismatch
 
 # ---- AM rate sweep outside CI: transistors at tt against the fitted model

@@ -27,9 +27,9 @@ spc      xdut.xopen.xbias.vpc  vdd  force 0  swforce
 .include reference.sp
 
 .control
-save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err)
+save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err) v(env_ref) v(env_fb)
 tran 10n 40u 0 50n
 let iref = v(xdut.xopen.xbias.kres) * abs(i(vrcopy)) / 40m
 let vb = v(xdut.xopen.vb)
-write collapse.raw iref vb v(err)
+write collapse.raw iref vb v(err) v(env_ref) v(env_fb)
 .endc

@@ -24,9 +24,9 @@ xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 .include reference.sp
 
 .control
-save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy)
+save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(env_ref) v(env_fb)
 tran 10n 180u 0 50n
 let iref = v(xdut.xopen.xbias.kres) * abs(i(vrcopy)) / 40m
 let vb = v(xdut.xopen.vb)
-write dip.raw iref vb
+write dip.raw iref vb v(env_ref) v(env_fb)
 .endc

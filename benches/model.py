@@ -4,8 +4,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import am, fit, raw  # noqa: E402
+from measure import am, decks, fit, raw  # noqa: E402
+from measure.decks import finish, localise, simulate, start  # noqa: E402
 from measure.raw import MeasureError  # noqa: E402
 
 CARRIER = 835e6
@@ -31,42 +30,6 @@ PARAMETERS = ["c_in", "g_in", "ref_e0", "ref_e1", "ref_e2", "ref_e3", "fb_e0", "
 
 # ---------------------------------------------------------------- decks
 
-def top_level(netlist, work):
-    """circuits/birdet.sp without the includes of blocks that the netlist already holds."""
-    held = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
-    lines = []
-    for line in (ROOT / "circuits" / "birdet.sp").read_text().splitlines():
-        found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if found:
-            block = ROOT / "circuits" / found.group(1)
-            if set(re.findall(r"^\.subckt\s+(\S+)", block.read_text(), re.M | re.I)) <= held:
-                continue
-            line = f".include {block}"
-        lines.append(line)
-    path = work / "top.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def localise(deck, work, name, circuit):
-    """A bench deck rewritten to run in `work` on the given circuit: the includes of the
-    transistors (header, cells and top level), or a fitted model file and the supply."""
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
-    out = [lines[0], *circuit["includes"]]
-    for line in lines[1:]:
-        found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if found and found.group(1).endswith("circuits/birdet.sp"):
-            continue
-        if found and (ROOT / "benches" / found.group(1)).exists():
-            line = f".include {ROOT / 'benches' / found.group(1)}"
-        if re.match(r"\s*xdut\s", line, re.I):
-            line = re.sub(r"\sbirdet\s*$", f" {circuit['cell']}", line)
-        out.append(line)
-    path = work / f"{name}.sp"
-    path.write_text("\n".join(out) + "\n")
-    return path
-
-
 def spiceinit(work, osdi):
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     missing = [path for path in [*(kit / name for name in KIT_MODELS), osdi] if not path.exists()]
@@ -75,23 +38,6 @@ def spiceinit(work, osdi):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {kit / name}" for name in KIT_MODELS] + [f"osdi {osdi}"]
     (work / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def start(deck, work, step):
-    log = open(work / f"{deck.stem}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "-D", f"tstep={step}", deck.name], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(process, deck, work):
-    code = process.wait()
-    text = (work / f"{deck.stem}.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines() if re.search(r"\berror\b|aborted|timestep too small", line, re.I)]
-    if code != 0 or failed:
-        raise MeasureError(f"{deck.name} failed (exit {code}): {failed[0] if failed else 'see ' + deck.stem + '.log'}")
-
-
-def simulate(deck, work, step):
-    finish(start(deck, work, step), deck, work)
 
 
 def write_model(figures, path):
@@ -115,7 +61,7 @@ def probe(g_in, c_in):
 def run(work, header, netlist, osdi, step, vdd):
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work, osdi)
-    transistors = {"cell": "birdet", "includes": [f".include {header}", f".include {netlist}", f".include {top_level(netlist, work)}"]}
+    transistors = decks.transistors(header, netlist, work)
 
     # transistor records, side by side
     char_deck = localise("model_char.sp", work, "char_transistors", transistors)

@@ -1,22 +1,32 @@
-* Birdet staircase testbench: equal inputs stepped 0.1 to 0.6 V peak at 835 MHz
+* Birdet staircase testbench: equal inputs at eleven amplitudes 0.05 V apart, 0.1 to 0.6 V peak at 835 MHz
 * ---------------------------------------------------------------------------
 * staircase.sp  systematic ERR, linearity and hold-node level
 * ---------------------------------------------------------------------------
 .include fixture.sp
 .include ../circuits/birdet.sp
+.param step=50p
+.csparam step={step}
+
+* M1 conducts for about 140 ps of each carrier period at 0.6 V peak, so the
+* time step moves each channel's level, which equal channels cancel in ERR
+* only. Run --at step=25p to check it.
+
+* ---- staircase, 0.35 us for the first level and 0.25 us for each after it
+vamp     amp_ref  0        pwl(0 0.1  0.35u 0.1  0.36u 0.15  0.60u 0.15  0.61u 0.2
++                              0.85u 0.2  0.86u 0.25  1.10u 0.25  1.11u 0.3  1.35u 0.3  1.36u 0.35
++                              1.60u 0.35  1.61u 0.4  1.85u 0.4  1.86u 0.45  2.10u 0.45  2.11u 0.5
++                              2.35u 0.5  2.36u 0.55  2.60u 0.55  2.61u 0.6  2.85u 0.6)
+eamp     amp_fb   0        amp_ref 0 1
 
 vsup     vsupply  0        {vdd}
 ren      vsupply  en       1k
-vamp     amp_ref  0        pwl(0 0.1  0.3u 0.1  0.31u 0.2  0.6u 0.2  0.61u 0.3  0.9u 0.3
-+                              0.91u 0.4  1.2u 0.4  1.21u 0.5  1.5u 0.5  1.51u 0.6  1.8u 0.6)
-eamp     amp_fb   0        amp_ref 0 1
 
 xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 .control
 save v(amp_ref) v(amp_fb) v(env_ref) v(env_fb) v(err) v(vcm)
 + v(xdut.xopen.x_ref) v(xdut.xopen.x_fb) v(xdut.xopen.vb)
-tran 50p 1.8u
+tran $&step 2.85u
 
 * X of both channels and VB, from top-level nets and the core's pins
 let node_x_ref = v(xdut.xopen.x_ref)

@@ -231,7 +231,7 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - nA
      - CI (A)
 
-Every figure that the specification limits meets its limit as its CI bench measures it. Two figures need care: the supply rejection above 1 MHz (Section 6), which has no limit, and the linearity between the staircase's six amplitudes, which exceeds 2 % at fast_hot (Section 10.3).
+Every figure that the specification limits meets its limit as its CI bench measured it in run A. Two figures need care: the supply rejection above 1 MHz (Section 6), which has no limit, and the linearity between the staircase's six amplitudes, which exceeds 2 % at fast_hot (Section 10.3). The conversion gain is read high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it falls to 0.726 at tt (Section 10.3).
 
 6. Supply rejection
 ===================
@@ -515,7 +515,36 @@ Records too long for CI use the model. ``make linearity`` runs the model fitted 
      - 1.75 %
      - 2.12 %
 
-The model interpolates its five fitted amplitudes with a cubic, so it shows the curve between the staircase's points. It reads 0.3 to 0.7 % above the transistors, because the cubic bends more between its points than the detector does. The eleven-amplitude transistor staircase (``records/linearity.toml``, run C) confirms that the curve between the six amplitudes of CI bends further than they show. At fast_hot it gives 2.12 % on both channels, over the 2 % limit, where the six give 1.75 %. The deviation is largest at 0.1 V peak, where the detected level falls furthest short of the peak in weak inversion, and the eleven points put the best-fit line further from it. This stands open in ``signoff/pending`` (linearity_between_points).
+The model interpolates its five fitted amplitudes with a cubic, so it shows the curve between the staircase's points. It reads 0.3 to 0.7 % above the transistors, because the cubic bends more between its points than the detector does. An eleven-amplitude transistor staircase (run C) confirms that the curve between the six amplitudes of CI bends further than they show. At fast_hot it gives 2.12 % on both channels, over the 2 % limit, where the six give 1.75 %. The deviation is largest at 0.1 V peak, where the detected level falls furthest short of the peak in weak inversion, and the eleven points put the best-fit line further from it.
+
+The staircase bench of CI now takes those eleven amplitudes and judges each channel over a PCHIP interpolant between them at 1 mV steps. The table below gives its figures and the conversion gain of the fringe bench, which runs the function deck on the extracted core with pre_layout=1 restored on every MOS, from ``signoff sim`` on the extracted core after run A. Both rows that miss their limits stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Linearity, RF_REF (11, continuum)
+     - Linearity, RF_FB (11, continuum)
+     - Gain, function bench
+     - Gain, fringe bench
+   * - tt
+     - 1.825 %
+     - 1.825 %
+     - 0.783
+     - 0.726
+   * - slow_cold
+     - 1.378 %
+     - 1.379 %
+     - 0.810 (A)
+     - 0.756
+   * - fast_hot
+     - 2.478 %
+     - 2.479 %
+     - 0.746 (A)
+     - 0.686
+
+The continuum reads 0.36 % above the eleven points alone at fast_hot, close to the 2.37 and 2.49 % of the model's 51 amplitudes. Halving the time step to 25 ps at fast_hot lowers both channels by 0.029 %. The fringe bench counts Magic's own gate coupling twice, so the true gain lies between its figure and the function bench's.
 
 11. Polar loop
 ==============

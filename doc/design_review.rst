@@ -169,8 +169,8 @@ The model and the records outside CI found the two cases below. Neither breaks a
    * - DR20
      - The staircase bench takes six amplitudes, 0.1 V apart, and the curve bends most between 0.1 and 0.2 V peak. At fast_hot eleven amplitudes give a deviation from the best-fit line of 2.12 % on both channels, over the 2 % limit, where the six give 1.75 %.
      - serious
-     - None yet. It stands in ``signoff/pending`` (linearity_between_points).
-     - ``signoff sim records/linearity.toml staircase_fine`` on the extracted core: 2.12 % at fast_hot, 1.56 % at tt and 1.18 % at slow_cold. ``make linearity``: 2.37 and 2.49 % at fast_hot from the model.
+     - The staircase bench takes eleven equal amplitudes and judges each channel over a PCHIP interpolant between them. No circuit change yet, so the rows linearity_ref and linearity_fb stand in ``signoff/pending``.
+     - An eleven-amplitude staircase deck on the extracted core, since replaced by the staircase bench: 2.12 % at fast_hot, 1.56 % at tt and 1.18 % at slow_cold at the points alone. Staircase bench over the continuum: 2.48 % at fast_hot, 1.82 % at tt and 1.38 % at slow_cold. ``make linearity``: 2.37 and 2.49 % at fast_hot from the model.
    * - DR21
      - The difference amplifier's output device has its source on VDD and its Miller capacitor across gate and drain, so above its dominant pole ERR follows the supply. Supply rejection of ERR falls to 9 dB at 10 MHz.
      - minor

@@ -8,6 +8,8 @@ import numpy as np
 from measure import raw, report, windows
 from measure.raw import MeasureError
 
+TRACES = ["v(amp_ref)", "v(amp_fb)", "v(err)", "i(vsup)"]
+
 
 def analyse(traces, shortest=0.3e-6, current_window=0.5e-6):
     t = traces["scale"]
@@ -28,7 +30,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="measure.function")
     parser.add_argument("raw")
     arguments = parser.parse_args(argv)
-    return analyse(raw.load(arguments.raw, ["v(amp_ref)", "v(amp_fb)", "v(err)", "i(vsup)"]))
+    return analyse(raw.load(arguments.raw, TRACES))
 
 
 if __name__ == "__main__":

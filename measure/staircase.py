@@ -10,6 +10,23 @@ from measure.raw import MeasureError
 
 SIGNALS = ["v(amp_ref)", "v(amp_fb)", "v(env_ref)", "v(env_fb)", "v(err)", "v(vcm)"]
 
+# amplitudes that the linearity rows need
+LOWEST  = 0.1
+HIGHEST = 0.6
+LEAST   = 11
+
+
+def check_amplitudes(amplitudes, tolerance=1e-6):
+    """Refuse a staircase that is not at least LEAST equal steps from LOWEST to HIGHEST."""
+    ordered = np.sort(amplitudes)
+    if len(ordered) < LEAST:
+        raise MeasureError(f"the staircase has {len(ordered)} amplitudes, fewer than {LEAST}")
+    if abs(ordered[0] - LOWEST) > tolerance or abs(ordered[-1] - HIGHEST) > tolerance:
+        raise MeasureError(f"the staircase spans {ordered[0]:g} to {ordered[-1]:g} V, not {LOWEST:g} to {HIGHEST:g} V")
+    steps = np.diff(ordered)
+    if np.ptp(steps) > tolerance:
+        raise MeasureError(f"the staircase's steps are not equal ({steps.min():g} to {steps.max():g} V)")
+
 
 def analyse(traces, shortest=0.2e-6):
     t = traces["scale"]
@@ -18,17 +35,16 @@ def analyse(traces, shortest=0.2e-6):
     nodes = sorted(name for name in traces if name.startswith("node_"))
     rows = windows.plateau_levels(t, stimulus, signals + [traces[n] for n in nodes], shortest)
     rows = [row for row in rows if row[0][0] > 0]
-    if len(rows) < 3:
-        raise MeasureError(f"the staircase has {len(rows)} driven plateaus, fewer than 3")
     for (reference, feedback), start, _, _ in rows:
         if abs(reference - feedback) > 1e-9:
             raise MeasureError(f"the inputs differ on the plateau at {start:.4g} s ({reference:g} and {feedback:g} V)")
 
     amplitudes = [row[0][0] for row in rows]
+    check_amplitudes(amplitudes)
     env_ref, env_fb, err, vcm = (np.array([row[3][k] for row in rows]) for k in range(4))
     figures = {"sys_mv": float(np.max(np.abs(err - vcm))) * 1e3}
-    figures["lin_ref_pct"], figures["slope_ref"] = linearity.deviation_pct(amplitudes, env_ref)
-    figures["lin_fb_pct"], figures["slope_fb"] = linearity.deviation_pct(amplitudes, env_fb)
+    figures["lin_ref_pct"], figures["slope_ref"] = linearity.continuum_pct(amplitudes, env_ref)
+    figures["lin_fb_pct"], figures["slope_fb"] = linearity.continuum_pct(amplitudes, env_fb)
 
     # hold nodes and VB at the smallest and largest amplitude
     ends = [rows[int(np.argmin(amplitudes))], rows[int(np.argmax(amplitudes))]]

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 
-from measure import dynamics, raw, report
+from measure import dynamics, raw, report, windows
 from measure.raw import MeasureError
 
 # a working reference lies well inside this window at every corner
@@ -11,6 +11,9 @@ CURRENT_WINDOW = (5e-6, 20e-6)
 
 # ERR counts as valid once it stays this close to its final value
 ERR_BAND = 5e-3
+
+CHANNELS = ("ref", "fb")
+TRACES = ["iref", "vb", "err", "env_ref", "env_fb"]
 
 
 def analyse(traces, crossing, ramp_end, window=1e-6):
@@ -29,6 +32,18 @@ def analyse(traces, crossing, ramp_end, window=1e-6):
     return figures
 
 
+def envelopes(traces, stop, window=1e-6):
+    """ENV - VB of each channel in mV, signed, as its mean over the `window` before `stop`."""
+    t = traces["scale"]
+    figures = {}
+    for channel in CHANNELS:
+        if f"env_{channel}" not in traces:
+            raise MeasureError(f"the record holds no env_{channel} trace")
+        offset = windows.mean(t, traces[f"env_{channel}"] - traces["vb"], stop - window, stop)
+        figures[f"env_{channel}_mv"] = offset * 1e3
+    return figures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="measure.startup")
     parser.add_argument("raw")
@@ -43,7 +58,8 @@ def main(argv):
         crossing = dynamics.supply_crossing(start, ramp, arguments.vdd)
     else:
         crossing = start
-    return analyse(raw.load(arguments.raw, ["iref", "vb", "err"]), crossing, start + ramp)
+    traces = raw.load(arguments.raw, TRACES)
+    return {**analyse(traces, crossing, start + ramp), **envelopes(traces, traces["scale"][-1])}
 
 
 if __name__ == "__main__":

@@ -1,8 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_dynamics.py  settling, ripple and start-up on known signals
 # ---------------------------------------------------------------------------
+import subprocess
+import sys
+
 import numpy as np
 import pytest
+from spicelib import RawWrite, Trace
 
 from measure import dynamics, raw, startup, step
 from measure.raw import MeasureError
@@ -103,3 +107,72 @@ def test_startup_still_moving_fails():
     traces["iref"] = 10e-6 * traces["scale"] / traces["scale"][-1]
     with pytest.raises(MeasureError, match="still"):
         startup.analyse(traces, crossing=0.0, ramp_end=0.0)
+
+
+# ---- ENV after the start
+
+def with_envelopes(traces, ref_mv, fb_mv):
+    """ENV of each channel at VB plus a constant, after the bias has started."""
+    traces["env_ref"] = traces["vb"] + ref_mv * 1e-3
+    traces["env_fb"] = traces["vb"] + fb_mv * 1e-3
+    return traces
+
+
+def test_envelopes_known():
+    traces = with_envelopes(bias_start(1e-6, 1e-6), 3.0, -2.0)
+    figures = startup.envelopes(traces, traces["scale"][-1])
+    assert figures == {"env_ref_mv": pytest.approx(3.0, rel=1e-6), "env_fb_mv": pytest.approx(-2.0, rel=1e-6)}
+
+
+@pytest.mark.parametrize("stuck", ["ref", "fb"])
+def test_envelope_stuck_at_vss_is_reported_on_its_channel(stuck):
+    traces = with_envelopes(bias_start(1e-6, 1e-6), 2.0, 2.0)
+    traces[f"env_{stuck}"] = np.zeros_like(traces["scale"])
+    figures = startup.envelopes(traces, traces["scale"][-1])
+    other = "fb" if stuck == "ref" else "ref"
+    assert figures[f"env_{stuck}_mv"] == pytest.approx(-1400, rel=1e-6)
+    assert figures[f"env_{other}_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_envelope_at_the_rail_reads_positive():
+    traces = with_envelopes(bias_start(1e-6, 1e-6), 0.0, 0.0)
+    traces["env_fb"] = np.full_like(traces["scale"], 3.3)
+    assert startup.envelopes(traces, traces["scale"][-1])["env_fb_mv"] == pytest.approx(1900, rel=1e-6)
+
+
+def test_envelope_is_the_mean_of_the_last_microsecond():
+    # ENV settles from VSS to VB + 5 mV at 12 us; the mean of the last microsecond sees only the end
+    traces = with_envelopes(bias_start(1e-6, 1e-6), 5.0, 5.0)
+    late = traces["scale"] < 12e-6
+    traces["env_ref"][late] = 0.0
+    figures = startup.envelopes(traces, traces["scale"][-1])
+    assert figures["env_ref_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert startup.envelopes(traces, 12.5e-6)["env_ref_mv"] == pytest.approx((0.5 * -1400 + 0.5 * 5.0), rel=1e-2)
+
+
+def test_envelope_missing_fails():
+    traces = bias_start(1e-6, 1e-6)
+    traces["env_ref"] = traces["vb"]
+    with pytest.raises(MeasureError, match="no env_fb"):
+        startup.envelopes(traces, traces["scale"][-1])
+
+
+def test_startup_post_script_needs_both_envelopes(tmp_path):
+    traces = with_envelopes(bias_start(1e-6, 1e-6), 1.0, 1.0)
+    traces["err"] = np.full_like(traces["scale"], 1.5)
+    for names, passes in [(startup.TRACES, True), (["iref", "vb", "err", "env_ref"], False)]:
+        writer = RawWrite(plot_name="Transient Analysis")
+        writer.add_trace(Trace("time", traces["scale"]))
+        for name in names:
+            writer.add_trace(Trace(name, traces[name]))
+        path = tmp_path / f"startup_{len(names)}.raw"
+        writer.save(str(path))
+        done = subprocess.run([sys.executable, "-m", "measure.startup", str(path), "--start-us", "0"], capture_output=True, text=True)
+        assert (done.returncode == 0) == passes, done.stderr
+        printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+        if passes:
+            assert float(printed["env_ref_mv"]) == pytest.approx(1.0, rel=1e-4)
+            assert float(printed["env_fb_mv"]) == pytest.approx(1.0, rel=1e-4)
+        else:
+            assert "no trace env_fb" in done.stderr
+            assert "env_ref_mv" not in printed

@@ -1,28 +1,0 @@
-* Birdet fine staircase: equal inputs in eleven steps of 0.05 V peak at 835 MHz
-* ---------------------------------------------------------------------------
-* staircase_fine.sp  linearity between the staircase's points
-* ---------------------------------------------------------------------------
-.include fixture.sp
-.include ../circuits/birdet.sp
-
-vsup     vsupply  0        {vdd}
-ren      vsupply  en       1k
-vamp     amp_ref  0        pwl(0 0.1  0.35u 0.1  0.36u 0.15  0.60u 0.15  0.61u 0.2
-+                              0.85u 0.2  0.86u 0.25  1.10u 0.25  1.11u 0.3  1.35u 0.3  1.36u 0.35
-+                              1.60u 0.35  1.61u 0.4  1.85u 0.4  1.86u 0.45  2.10u 0.45  2.11u 0.5
-+                              2.35u 0.5  2.36u 0.55  2.60u 0.55  2.61u 0.6  2.85u 0.6)
-eamp     amp_fb   0        amp_ref 0 1
-
-xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
-
-.control
-save v(amp_ref) v(amp_fb) v(env_ref) v(env_fb) v(err) v(vcm)
-+ v(xdut.xopen.x_ref) v(xdut.xopen.x_fb) v(xdut.xopen.vb)
-tran 50p 2.85u
-
-let node_x_ref = v(xdut.xopen.x_ref)
-let node_x_fb = v(xdut.xopen.x_fb)
-let node_vb = v(xdut.xopen.vb)
-write staircase_fine.raw v(amp_ref) v(amp_fb) v(env_ref) v(env_fb) v(err) v(vcm)
-+ node_x_ref node_x_fb node_vb
-.endc

@@ -41,7 +41,23 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 | Supply current | at most 2.1 mA | 0.762 mA | | | function |
 | Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.07 mV | 2.86 mV | 2.74 mV | model |
 
-Every row of the specification is met. The offset stretch goal is met too, and at slow_cold and fast_hot the extracted core gives 1.49 to 1.85 mV sigma (outside CI, `doc/offset_budget.rst`). Linearity stays the row with least margin, and the locked staircase's six amplitudes do not show all of it: eleven amplitudes at fast_hot give 2.12 % on both channels, over the 2 % limit, and the model's 51 amplitudes 2.37 and 2.49 % (outside CI, datasheet Section 10.3, `signoff/pending`). The supply rejection of ERR falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+In that run every row of the specification was met. The offset stretch goal is met too, and at slow_cold and fast_hot the extracted core gives 1.49 to 1.85 mV sigma (outside CI, `doc/offset_budget.rst`). The supply rejection of ERR falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+
+Since that run the staircase takes eleven amplitudes and judges linearity over the continuum between them (Section 6), the fringe bench holds the conversion gain with the kit's device fringe restored on the extracted core, and the benches that start from no bias judge ENV - VB of each channel. The table below gives their figures from `signoff sim signoff/birdet.toml BENCH --corner CORNER` on the extracted core, with the bias block and the difference amplifier as schematics. Linearity at fast_hot and the fringe gain at tt and fast_hot miss their limits and stand in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Linearity, RF_REF / RF_FB (eleven amplitudes, continuum) | at most 2 % | 1.825 / 1.825 % | 1.378 / 1.379 % | 2.478 / 2.479 % | staircase |
+| Systematic ERR | at most 5 mV | 0.44 mV | 0.28 mV | 0.67 mV | staircase |
+| Conversion gain, device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.726 | 0.756 | 0.686 | fringe |
+| ENV - VB after a supply ramp of 1 or 100 us | -25 to 25 mV | -0.45 mV | -0.32 mV | -0.74 mV | startup |
+| ENV - VB after EN rises | -25 to 25 mV | -0.45 mV | -0.33 mV | -0.74 mV | enable |
+| ENV - VB after each supply dip, farthest | -25 to 25 mV | -0.46 mV | -0.32 mV | -0.75 mV | dip |
+| ENV - VB after the forced collapse | -25 to 25 mV | -0.45 mV | -0.32 mV | -0.74 mV | collapse |
+
+The two channels agree within 0.001 % in linearity and 0.03 uV in ENV - VB. The function bench on the same extracted core gives 0.783 at tt, and on the schematic core 0.760. The gap follows the device fringe that Magic drops. One M1 group loads its gate with 102.0 fF as the schematic writes it, 82.4 fF as Magic writes its two fingers and 114.1 fF with pre_layout=1 restored on them (AC run of one group at 835 MHz and tt, source at AC ground), so Magic's eight groups put about 157 fF less on each gate than the schematic's. The true gain lies between the fringe bench's 0.726 and the function bench's 0.783.
+
+Halving the staircase's time step to 25 ps at fast_hot (`make records`) moved the linearity from 2.478 to 2.449 % on RF_REF and from 2.479 to 2.450 % on RF_FB, and the systematic ERR from 0.674 to 0.675 mV.
 
 ## 3. Ports
 
@@ -73,7 +89,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 | `make linearity` | each channel's deviation from its best-fit line over 51 amplitudes, from the model fitted at each corner |
 | `make polar FIT=...` | the fitted model in a polar loop with a behavioural supply modulator and PA, both loop filters at 1 MHz and 100 kHz AM |
 | `make am-sweep` | AM at 0.25 to 2 MHz on the transistors at tt against the tt fit, outside CI |
-| `make records` | the datasheet records: supply rejection, RF input impedance, source mismatch, envelope slew and the eleven-amplitude staircase, outside CI |
+| `make records` | the datasheet records: supply rejection, RF input impedance, source mismatch, envelope slew and the staircase at fast_hot with its time step halved, outside CI |
 | `make crossed` | the crossed corners, outside CI (`corners/crossed.toml`) |
 | `make offset-corners` | the offset bench with 30 samples at slow_cold and fast_hot, extracted and schematic, outside CI |
 | `make offset-sources` | the offset at tt broken down by source, outside CI |
@@ -93,7 +109,7 @@ Each block, bench and script has one home, as the table shows.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: bias, follower, replica, servo, channel, core, diffamp, birdet |
 | `layout/` | `core.py`, the core's KLayout script, and `png.py`, which draws `doc/img/core_layout.png` |
-| `benches/` | one ngspice deck a bench, `fixture.sp` with the sources and loads they share, `reference.sp` with the reference resistor copy of the bias benches, and `model.py`, the model's command bench |
+| `benches/` | one ngspice deck a bench, `fixture.sp` with the sources and loads they share, `reference.sp` with the reference resistor copy of the bias benches, and the command benches `model.py` (the model) and `fringe.py` (the function deck with the kit's device fringe restored) |
 | `measure/` | Python measurement code that the benches run as post scripts, and the model fit |
 | `model/` | `birdet.va`, the Verilog-A envelope model, the polar-loop deck and script, and the model linearity deck and script |
 | `records/` | configurations and scripts of the datasheet records and the AM sweep, all outside CI |
@@ -106,9 +122,11 @@ Each block, bench and script has one home, as the table shows.
 
 ## 6. Measurement code
 
-Figures that need more than `.meas` come from `measure/`: the staircase plateaus and best-fit line, the conversion gain, settling and ripple, start-up and dip recovery times, tail margins, the double-injection loop gain and the extracted gate capacitance. Raw files are read with spicelib's `RawRead`, a kept library that reads ngspice's binary format and reports a truncated binary section as an error. The wrapper in `measure/raw.py` adds the checks that a figure needs: every named trace present, all points there and finite, and time running forward. Any failure makes the post script exit non-zero, which fails the run.
+Figures that need more than `.meas` come from `measure/`: the staircase plateaus and best-fit line, ENV after every start, the conversion gain, settling and ripple, start-up and dip recovery times, tail margins, the double-injection loop gain and the extracted gate capacitance. Raw files are read with spicelib's `RawRead`, a kept library that reads ngspice's binary format and reports a truncated binary section as an error. The wrapper in `measure/raw.py` adds the checks that a figure needs: every named trace present, all points there and finite, and time running forward. Any failure makes the post script exit non-zero, which fails the run.
 
-The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
+Each channel's linearity is taken over the continuum, not at the staircase's points. The plateau levels are joined by a PCHIP interpolant (scipy's `PchipInterpolator`), which keeps a monotone curve monotone, and the least-squares line is fitted to it at 1 mV steps. The figure is the largest deviation from that line, divided by the slope and referred to the 0.5 V span. It is refused unless the staircase holds at least eleven equal steps from 0.1 to 0.6 V peak. On the weak-inversion law of the peak detector (n UT = 35 mV) eleven points give the continuum within 0.011 %, while six read 0.05 % low.
+
+The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The startup, enable, collapse and dip benches also print ENV_REF - VB and ENV_FB - VB, signed, as means over the last microsecond of the record or, for the dips, of the time before the next dip, and the dip bench gives the dip farthest from VB as its figure. No bench that starts from no bias presets a node. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
 
 An envelope's gain, delay and depth come from the complex amplitude of its tone at the AM rate over whole envelope periods (`measure/am.py`), and an inverted response gives a negative gain, which the model bench refuses as swapped channels. The model fit (`measure/fit.py`) takes each plateau's mean over its last quarter, and each transition's delay as the first moment of the normalised input less the normalised output, which for a linear path is the sum of its time constants.
 
@@ -132,7 +150,7 @@ Each bench run was timed in the same CI run, from each run's deck to its log, wi
 |---|---|---|
 | model (two simulations at once) | 3, and 3 more for the model fault | 418 to 557 s (287 to 382 s in the fault phase) |
 | offset | 60 (30 samples, 2 amplitudes, tt) | 47 to 121 s |
-| staircase | 3 | 583 to 709 s |
+| staircase (six amplitudes) | 3 | 583 to 709 s |
 | step | 3 | 576 to 627 s |
 | function | 3 | 407 to 483 s |
 | headroom (schematic channels) | 3 | 216 to 249 s |
@@ -144,8 +162,22 @@ Each bench run was timed in the same CI run, from each run's deck to its log, wi
 | collapse | 3 | 23 to 29 s |
 | supply | 1 | 18 s |
 
+The benches changed since that run were timed with `/usr/bin/time` round `signoff sim ... --corner CORNER`, at most two ngspice runs of the project at once on the shared 8 cores. The table gives the CPU time of each at tt. One deck's time varies by about 15 % from run to run (396 and 345 s for the eleven-amplitude staircase at tt), and a run beside seven others in CI takes longer.
+
+| Bench | CPU time at tt | Notes |
+|---|---|---|
+| staircase, eleven amplitudes in one record | 345 s | 397 s at slow_cold and 416 s at fast_hot, 676 s at fast_hot with a 25 ps step |
+| staircase, six amplitudes (before) | 271 s | |
+| staircase as eleven runs of 0.35 us, one an amplitude | 597 s | not kept: each run starts from the operating point, and at 0.6 V peak ENV still moves by about 0.1 mV in its last 50 ns |
+| fringe | 159 s | 171 s at slow_cold and 166 s at fast_hot |
+| function (for comparison) | 169 s | |
+| startup, both ramps | 36 s | |
+| dip | 24 s | |
+| enable | 14 s | |
+| collapse | 12 s | |
+
 CI takes 41 minutes, over its 30-minute aim. signoff starts the benches in the order of the rows, and the model's row comes last in the locked limits, so the model bench starts about 22 minutes in and ends the row phase. Its fault then reruns it at the three corners, which adds six and a half minutes. The model bench uses about 10 CPU minutes a corner, above the 8 minutes planned for it, because its 2 us AM record alone takes about 6 minutes on the extracted core. A larger step than 100 ps does not make it faster, because the circuit's own dynamics then set the step.
 
 ## 9. Open items
 
-`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Linearity between the staircase's amplitudes exceeds 2 % at fast_hot (2.12 % with eleven amplitudes), and no design change has been tried for it yet. The follower gate capacitance is over its 100 fF aim, and the gap between the schematic's and the extracted conversion gain is not traced. The bias block and the difference amplifier are not drawn. Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes 41 minutes against its 30-minute aim (Section 8).
+`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Linearity over the continuum exceeds 2 % at fast_hot (2.48 %), and the conversion gain with the kit's device fringe restored is under its floor at tt (0.726) and fast_hot (0.686), both until the envelope-tracking replica current is in the circuits. Magic's extraction drops that fringe, which stands as a tool row. The follower gate capacitance is over its 100 fF aim. The bias block and the difference amplifier are not drawn. Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes 41 minutes against its 30-minute aim (Section 8).
