@@ -97,7 +97,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 
 Both first make a virtual environment in `.venv` with the packages of `requirements.txt`. CI runs `bash .ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In this cut `signoff/birdet.toml` gives SIGNOFF PASS, and `signoff/core.toml` SIGNOFF OPEN on its own rows of follower gate capacitance.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In the CI run on commit 86fb542 `signoff/birdet.toml` gave SIGNOFF PASS, and `signoff/core.toml` SIGNOFF OPEN on its own rows of follower gate capacitance. The linearity and fringe rows added since miss at some corners and stand in `signoff/pending`, so `signoff/birdet.toml` can give SIGNOFF OPEN at best until the circuits change. No whole `signoff run` has been made since those rows were added.
 
 Birdet has no clocked logic (EN is a static enable), so it has no logic testbench, no OpenROAD flow and no logic fault.
 
@@ -171,6 +171,7 @@ The benches changed since that run were timed with `/usr/bin/time` round `signof
 | staircase as eleven runs of 0.35 us, one an amplitude | 597 s | not kept: each run starts from the operating point, and at 0.6 V peak ENV still moves by about 0.1 mV in its last 50 ns |
 | fringe | 159 s | 171 s at slow_cold and 166 s at fast_hot |
 | function (for comparison) | 169 s | |
+| model | 251 s | its deck helpers now live in `measure/decks.py`, and the agreement is 2.069 mV as before |
 | startup, both ramps | 36 s | |
 | dip | 24 s | |
 | enable | 14 s | |
