@@ -14,9 +14,9 @@ eamp     amp_fb   0        amp_ref 0 1
 
 * The channels are the schematic cell, not the drawn core, so that every
 * device can be probed by its instance name.
-xbias  vdd 0 en      eni     vbn  vbnc vbp  vbpc vb  vbnd  bias
-xref   vdd 0 rf_ref  vb      vbn  vbnc vbp  vbpc env_ref   x_ref  channel
-xfb    vdd 0 rf_fb   vb      vbn  vbnc vbp  vbpc env_fb    x_fb   channel
+xbias  vdd 0 en      eni     vbn  vbnc vbp  vbpc vb  vbnd  vbs  bias
+xref   vdd 0 rf_ref  vb      vbn  vbnc vbp  vbpc vbs  env_ref   x_ref  channel
+xfb    vdd 0 rf_fb   vb      vbn  vbnc vbp  vbpc vbs  env_fb    x_fb   channel
 xdiff  vdd 0 env_ref env_fb  vcm  err  err  vbnd eni       diffamp
 
 .control

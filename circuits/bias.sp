@@ -2,7 +2,7 @@
 * bias.sp  beta-multiplier reference and bias lines
 * ---------------------------------------------------------------------------
 
-.subckt bias VDD VSS EN ENI VBN VBNC VBP VBPC VB VBND
+.subckt bias VDD VSS EN ENI VBN VBNC VBP VBPC VB VBND VBS
 
 * ---- enable buffer
 xinv1n  ENB  EN   VSS VSS  sg13_hv_nmos w=1u   l=1u     ; ratio 1:4 puts the trip near VDD/2
