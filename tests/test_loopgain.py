@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import loopgain, raw
+from measure import loop, loopgain, raw
 from measure.raw import MeasureError
 
 DC_GAIN = 100 * 1000 * 10000 / 11000 * 1e-3
@@ -111,3 +111,32 @@ def test_gain_margin_takes_the_worst_crossing(order):
     magnitude = np.array([100, 10, order[0], order[0], order[1], order[1], 0.01])
     margin = loopgain.gain_margin(frequency, magnitude * np.exp(1j * np.radians(phases)))
     assert margin == pytest.approx(-20 * np.log10(max(order)), abs=1e-6)
+
+
+# ---------------------------------------------------------------- two operating points
+
+def fake_margins(table):
+    return lambda folder, run: dict(zip(("pm", "fc", "gm"), table[run]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_servo_figures_take_the_worse_operating_point(monkeypatch, order):
+    idle, full = ((70.0, 18.0, 14.0), (60.0, 21.0, 12.0))[::order]
+    table = {"ref": idle, "ref_full": full, "fb": full, "fb_full": idle, "diff": (72.0, 27.0, 14.0)}
+    monkeypatch.setattr(loop, "margins", fake_margins(table))
+    figures = loop.analyse("unused")
+    for name in ("ref", "fb"):
+        assert figures[f"pm_{name}_deg"] == 60.0
+        assert figures[f"fc_{name}_mhz"] == 18.0
+        assert figures[f"gm_{name}_db"] == 12.0
+    assert figures["pm_ref_idle_deg"] == idle[0] and figures["pm_ref_full_deg"] == full[0]
+    assert figures["pm_diff_deg"] == 72.0 and "pm_diff_full_deg" not in figures
+
+
+def test_missing_forced_run_fails(tmp_path, ngspice):
+    paths = ngspice("two_pole_loop.cir", "rawv", "rawi")
+    for name in ("ref", "fb", "diff"):
+        (tmp_path / f"loop_{name}_v.raw").write_bytes(paths["rawv"].read_bytes())
+        (tmp_path / f"loop_{name}_i.raw").write_bytes(paths["rawi"].read_bytes())
+    with pytest.raises(MeasureError):
+        loop.analyse(tmp_path)
