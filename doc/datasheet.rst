@@ -594,7 +594,11 @@ Crossover and margin are calculated from the fitted delays and checked by a 5 mV
 12. Layout
 ==========
 
-Both channels, their servos and their capacitors form the drawn cell ``core``, 384 x 246 um (94,678 um2), which ``layout/core.py`` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image, also in the shared arrays, where each group of one channel faces its counterpart of the other. The M1 and M2 finger groups share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, so every group type has the same neighbours. The four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, a grounded shield runs between the two C_C blocks, and an area of 60 x 35 um is kept free on each side for a tracking transconductor. ``signoff run signoff/core.toml`` gives zero DRC errors and an LVS match, and the extracted core has 238 devices (run G). Each follower gate carries 115.7 and 115.8 fF of extracted capacitance (RF_REF and RF_FB) against a 100 fF aim, of which about 68 fF is Magic's own capacitance of the sixteen M1 fingers (Follower gate wiring, Section 2). The matched nets of the two channels (gate, X, XF, Y, G and ENV) differ by at most 0.34 % in extracted capacitance, and the channel match ENV_REF - ENV_FB on the core alone is at most 0.003 mV. The bias block and the difference amplifier are not drawn.
+Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell ``core``, 402 x 246 um (99,086 um2), which ``layout/core.py`` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image, also in the shared arrays, where each group of one channel faces its counterpart of the other. The M1 and M2 finger groups share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, so every group type has the same neighbours. The four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield runs between the two C_C blocks.
+
+Each channel's tracking transconductor fills the corner beside its C_C block, and FB's is the mirror image of REF's. Its gain resistor (four rppd units side by side) and its two loop capacitors sit between the Miller capacitor and C_H. Above them an NMOS row holds both mirrors, the sink Mt interleaved with its copy Mout (ABBA ABBA between dummies), the 5 uA bias and the follower onto S. The PMOS tails and the level shifter's load follow, then the sense pair (XF against S) and the reference pair (T against X0), each ABBA ABBA between dummies in a well on its own tail. Tracks between the rows carry the drains and gates of the row below and the sources of the row above, and Metal4 columns join them. X0 reaches both transconductors on the VBS track, which crosses the axis above the gate bundle's top spare and carries the pin label.
+
+DRC gives zero errors and LVS matches, and the extracted core has 400 devices (run H). Each follower gate carries 116.3 and 116.4 fF of extracted capacitance (RF_REF and RF_FB) against a 100 fF aim, of which about 68 fF is Magic's own capacitance of the sixteen M1 fingers (Follower gate wiring, Section 2). Against the core before the transconductors, each gate gained 0.6 fF in total. The VBS track passes under both TopMetal1 gate risers (0.70 fF to each gate), and the tails of each transconductor's pairs face the outer edge of their C_C block (0.3 fF each). The matched nets of the two channels (gate, X, XF, Y, G, ENV and the transconductors' S and T) differ by at most 0.24 % in extracted capacitance, and the channel match ENV_REF - ENV_FB on the core alone is at most 0.003 mV. The bias block and the difference amplifier are not drawn.
 
 .. image:: img/core_layout.png
    :width: 520
@@ -623,7 +627,7 @@ Three faults are planted by ``signoff run`` as ``[[fault]]`` entries, each a pat
    * - gate_route_detour
      - the RF_REF follower gate routed round the core on Metal1, which LVS cannot see
      - core_match
-     - 19.05 mV at 0.6 V peak, run G
+     - 24.12 mV at 0.6 V peak, run H
 
 14. Logic
 =========

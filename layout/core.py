@@ -224,8 +224,9 @@ Y_COUPLING = Y_ARRAY + 81.0
 # vertical links each side: X, Y, VDD and the VSS spine
 X_LINK, Y_LINK, VDD_LINK, SPINE = 79.0, 80.5, 82.0, 86.0
 
-# kept free for each channel's tracking transconductor (inner x, outer x, bottom, top)
-RESERVED = (126.0, 186.0, 135.0, 170.0)
+# tracking transconductor rows (bottom of Activ) and inner edges
+Y_NMOS, Y_TAILS, Y_SENSE, Y_REFERENCE = 116.5, 148.4, 172.4, 206.4
+X_NMOS, X_TRACKER = 140.0, 122.0
 
 
 # ---------------------------------------------------------------- servo amplifiers
@@ -242,13 +243,14 @@ ntap_vdd = bus(Rail, Y_SERVO - 1.8, tap='ntap1')
 ntap_vdd_top = bus(Rail, Y_SERVO + 25 + 1.7, tap='ntap1')
 servo_spares = [bus(Track, Y_SERVO + 32.4), bus(Track, Y_SERVO + 40.8)]
 servo = {}
+base = Y_SERVO  # row that put and group draw in
 
 
 def put(pcell, w, l, ng, **terminals):
     """Next device of the row, outward from the axis."""
     global u
     width = device(pcell, w, l, ng)[3]
-    mos(pcell, u if sign > 0 else -u - width, Y_SERVO, w, l, ng, mirror=sign < 0, **terminals)
+    mos(pcell, u if sign > 0 else -u - width, base, w, l, ng, mirror=sign < 0, **terminals)
     u += width + 1.0
 
 
@@ -257,14 +259,14 @@ def group(rails, height, well, shared=False):
     inner, outer = start * sign, (u - 1.0) * sign
     low, high = min(inner, outer), max(inner, outer)
     edge = outer + 0.9 * sign
-    box('M1', edge - 0.2, Y_SERVO - 1.8, edge + 0.2, Y_SERVO + height + 1.7)
+    box('M1', edge - 0.2, base - 1.8, edge + 0.2, base + height + 1.7)
     for rail in rails:
         rail.xs += [low, high, edge]
-    box('TGO', low - 0.5, Y_SERVO - 0.8, high + 0.5, Y_SERVO + height + 0.8)
+    box('TGO', low - 0.5, base - 0.8, high + 0.5, base + height + 0.8)
     if well:
         if shared:
             low, high = min(low, 0), max(high, 0)
-        box('NWell', low - 1.6, Y_SERVO - 2.92, high + 1.6, Y_SERVO + height + 2.82)
+        box('NWell', low - 1.6, base - 2.92, high + 1.6, base + height + 2.82)
     return edge
 
 
@@ -589,22 +591,159 @@ for spare in servo_spares:
     spare.span = (-174.0, 174.0)
 
 
-# ---------------------------------------------------------------- reserved area
-# The tracking transconductor of each channel goes here in a later pass,
-# and the script stops if any other shape reaches into it.
+# ---------------------------------------------------------------- tracking transconductors
+# Each channel's transconductor fills the corner beside its C_C block, REF's
+# the mirror image of FB's. From the bottom: the gain resistor and both loop
+# capacitors between the Miller capacitor and C_H, the NMOS row (mirrors,
+# then the sink Mt and its copy Mout as ABBA ABBA, then the follower onto S),
+# the PMOS tails, and the sense and reference pairs, ABBA ABBA each in a well
+# on its own tail. Tracks between the rows take the drains and gates of the
+# row below and the sources of the row above, and Metal4 columns join a net's
+# tracks. X0 crosses the axis on VBS, above the gate bundle's top spare.
 
-reserved = pya.Region()
-for sign in (-1, 1):
-    reserved.insert(pya.DBox(RESERVED[0] * sign, RESERVED[2], RESERVED[1] * sign, RESERVED[3]).to_itype(layout.dbu))
+vbs = bus(Track, 158.0, 'VBS')
+
+
+def lane(y, names):
+    """Tracks at 1.2 um pitch from y upward."""
+    return {name: bus(Track, y + 1.2 * n) for n, name in enumerate(names)}
+
+
+def mirrored(pcell, x, y, width, **params):
+    """PCell whose left edge is at x on FB's side."""
+    return place(pcell, x if sign > 0 else -x - width, y, **params)
+
+
+for side, sign in (('REF', -1), ('FB', 1)):
+    low = lane(112.9, ['S'])
+    bar = bus(Track, 111.8)
+    first = lane(129.55, ['spare_low', 'T', 'Y', 'G', 'spare_high'])
+    first.update(lane(136.75, ['VBN', 'sd', 'so', 'rd', 'H', 'VSS', 'sts', 'rts']))
+    first['hs'] = bus(Track, first['sts'].y)
+    second = lane(161.9, ['VDD', 'VBP', 'VBPC', 'H', 'so', 'rtail', 'stail'])
+    third = lane(196.1, ['sd', 'so', 'spare_low', 'XF', 'S', 'spare_high', 'rtail'])
+    fourth = lane(230.1, ['rd', 'G', 'spare_low', 'T', 'VBS', 'spare_high'])
+
+    # NMOS row: mirrors, sink and copy, bias and follower
+    base = Y_NMOS
+    u = start = X_NMOS
+    floor = bus(Rail, Y_NMOS - 1.8)
+    ceiling = bus(Rail, Y_NMOS + 11.7)
+    put('nmosHV', '10u', '4u', 1, s=floor, d=first['sd'], g=first['sd'])
+    put('nmosHV', '10u', '4u', 1, s=floor, d=first['so'], g=first['sd'])
+    put('nmosHV', '10u', '4u', 1, s=floor, d=first['rd'], g=first['rd'])
+    put('nmosHV', '10u', '4u', 1, s=floor, d=first['G'], g=first['rd'])
+    put('nmosHV', '10u', '1u', 1, s=floor, dummy=True)
+    for kind in 'ABBAABBA':
+        put('nmosHV', '10u', '1u', 1, s=floor, d=first['T' if kind == 'A' else 'Y'], g=first['G'])
+    put('nmosHV', '10u', '1u', 1, s=floor, dummy=True)
+    put('nmosHV', '10u', '4u', 1, s=low['S'], d=ceiling, g=first['VBN'])
+    put('nmosHV', '40u', '0.5u', 4, s=low['S'], d=vdd_array, g=first['H'])
+    group([floor, ceiling], 10.0, False)
+
+    # PMOS tails and the level shifter's load, each with its cascode node below
+    base = Y_TAILS
+    u = start = X_TRACKER
+    ntap_low = bus(Rail, Y_TAILS - 1.8, tap='ntap1')
+    ntap_high = bus(Rail, Y_TAILS + 11.7, tap='ntap1')
+    put('pmosHV', '40u', '4u', 4, s=first['sts'], d=second['VDD'], g=second['VBP'])
+    put('pmosHV', '40u', '1u', 4, s=first['sts'], d=second['stail'], g=second['VBPC'])
+    put('pmosHV', '20u', '4u', 2, s=first['rts'], d=second['VDD'], g=second['VBP'])
+    put('pmosHV', '20u', '1u', 2, s=first['rts'], d=second['rtail'], g=second['VBPC'])
+    put('pmosHV', '10u', '4u', 1, s=first['hs'], d=second['VDD'], g=second['VBP'])
+    put('pmosHV', '10u', '1u', 1, s=first['hs'], d=second['H'], g=second['VBPC'])
+    edge = group([ntap_low, ntap_high], 10.0, True)
+    ntap_high.land(edge)
+    stub(edge, ntap_high.y, second['VDD'])
+
+    # level shifter in a well on H
+    u = start = u + GAP
+    ntap_low = bus(Rail, Y_TAILS - 1.8, tap='ntap1')
+    ntap_high = bus(Rail, Y_TAILS + 11.7, tap='ntap1')
+    put('pmosHV', '4u', '1u', 1, s=first['VSS'], d=second['H'], g=second['so'])
+    edge = group([ntap_low, ntap_high], 10.0, True)
+    ntap_high.land(edge)
+    stub(edge, ntap_high.y, second['H'])
+
+    # sense pair (XF against S) and reference pair (T against X0)
+    for y, tail, a, b, above in ((Y_SENSE, second['stail'], ('sd', 'XF'), ('so', 'S'), third),
+                                 (Y_REFERENCE, third['rtail'], ('rd', 'T'), ('G', 'VBS'), fourth)):
+        base = y
+        u = start = X_TRACKER
+        ntap_low = bus(Rail, y - 1.8, tap='ntap1')
+        ntap_high = bus(Rail, y + 21.7, tap='ntap1')
+        put('pmosHV', '40u', '2u', 2, s=tail, dummy=True)
+        for kind in 'ABBAABBA':
+            drain, gate = a if kind == 'A' else b
+            put('pmosHV', '40u', '2u', 2, s=tail, d=above[drain], g=above[gate])
+        put('pmosHV', '40u', '2u', 2, s=tail, dummy=True)
+        edge = group([ntap_low, ntap_high], 20.0, True)
+        ntap_low.land(edge)
+        stub(edge, ntap_low.y, tail)
+
+    # gain resistor: four units side by side, T at the first and S at the last
+    centers = [153.0 + 5.4 * n for n in range(4)]
+    for center in centers:
+        mirrored('rppd', center - 2, 97.5, 4, w='4u', l='7.2u', b='0')
+    for n, (left, right) in enumerate(zip(centers, centers[1:])):
+        y_head = 104.9 if n % 2 == 0 else 97.3
+        box('M1', left * sign, y_head - 0.2, right * sign, y_head + 0.2)
+
+    # loop capacitors and the zero resistor
+    mirrored('cmim', 151.0, 74.0, 20, w='20u', l='20u')
+    mirrored('cmim', 173.0, 74.0, 14, w='14u', l='14u')
+    mirrored('rppd', 175.0, 89.6, 2, w='2u', l='22u', b='0')
+    box('M5', 153.1 * sign, Y_HOLD + 3, 153.9 * sign, 74.0)
+    via(176.0 * sign, 89.4, 'M1', 'M5', 2)
+    box('M5', 175.6 * sign, 88.3, 176.4 * sign, 89.75)
+    via(161.0 * sign, 96.0, 'M4', 'TM1', 2)
+    box('TM1', 159.95 * sign, 93.0, 162.05 * sign, 96.0)
+    via(182.0 * sign, 90.3, 'M4', 'TM1', 2)
+    box('TM1', 180.95 * sign, 87.0, 183.05 * sign, 90.3)
+
+    # columns from the resistor and capacitors
+    via(153.0 * sign, 97.3, 'M1', 'M4', 2)
+    via(176.0 * sign, 111.8, 'M1', 'M3', 2)
+    bar.xs.append(176.0 * sign)
+    link(153.0 * sign, bar, first['T'], fourth['T'])
+    wire('M4', 153.0 * sign, 97.3, bar.y)
+    via(centers[-1] * sign, 97.3, 'M1', 'M4', 2)
+    link(centers[-1] * sign, low['S'], third['S'])
+    wire('M4', centers[-1] * sign, 97.3, low['S'].y)
+    link(161.0 * sign, first['so'], second['so'], third['so'])
+    wire('M4', 161.0 * sign, 96.0, first['so'].y)
+    link(182.0 * sign, first['G'], fourth['G'])
+    wire('M4', 182.0 * sign, 90.3, first['G'].y)
+    link(148.0 * sign, third['XF'])
+    wire('M4', 148.0 * sign, Y_HOLD + 2 * 28.5 + 13, third['XF'].y)
+
+    # columns between the rows
+    link(123.0 * sign, ceiling, first['spare_low'], first['spare_high'], first['VSS'], third['spare_low'],
+         third['spare_high'], fourth['spare_low'], fourth['spare_high'])
+    link(125.0 * sign, vdd_array, second['VDD'])
+    link(127.0 * sign, first['H'], second['H'])
+    link(129.0 * sign, second['rtail'], third['rtail'])
+    link(131.0 * sign, first['sd'], third['sd'])
+    link(133.0 * sign, first['rd'], fourth['rd'])
+    link(120.0 * sign, vbs, fourth['VBS'])
+
+    # bias, Y and ground from the core
+    link(SPINE * sign, first['spare_low'], first['spare_high'])
+    link(75.0 * sign, vbn, first['VBN'])
+    link(Y_LINK * sign, servo[side]['Y'], first['Y'])
+    link(196.5 * sign, vbp, second['VBP'])
+    link(198.5 * sign, vbpc, second['VBPC'])
+
+    # spares as long as their bundles
+    for lanes, names in ((first, ('T', 'Y', 'G')), (third, ('XF', 'S')), (fourth, ('T', 'VBS'))):
+        spares = [lanes['spare_low'], lanes['spare_high']]
+        ends = [end for track in [*spares, *(lanes[name] for name in names)] for end in track.ends()]
+        for spare in spares:
+            spare.span = (min(ends), max(ends))
 
 
 # ---------------------------------------------------------------- write
 
 for one in BUSES:
     one.draw()
-drawn = pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS['M1'])))
-for layer in ('Activ', 'GatPoly', 'M2', 'M3', 'M4', 'M5', 'TM1'):
-    drawn += pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer])))
-if not (drawn & reserved).is_empty():
-    sys.exit('core.py: a shape lies in the area reserved for the tracking transconductor')
 layout.write(sys.argv[1])

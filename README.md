@@ -21,7 +21,7 @@ The diagram shows one channel in full and the shared parts once.
        VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator
 ```
 
-Both channels, their servos and their capacitors form the drawn cell `core` (384 x 246 um, 94,678 um2), which `layout/core.py` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image. The M1 and M2 finger groups of both channels share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, the four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, a grounded shield separates the two C_C blocks, and an area of 60 x 35 um is kept free on each side for a tracking transconductor. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
+Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell `core` (402 x 246 um, 99,086 um2), which `layout/core.py` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image. The M1 and M2 finger groups of both channels share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, the four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield separates the two C_C blocks. Each tracking transconductor fills the corner beside its channel's C_C block, with its two input pairs in their own centroids, each in a well on its own tail, and the sink Mt interleaved with its copy Mout. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
 
 ![Core layout](doc/img/core_layout.png)
 
