@@ -659,3 +659,5 @@ Each figure above names one of the runs below. Every run used the extracted core
      - ``signoff sim signoff/birdet.toml BENCH --corner tt`` on copies of the project with each fault's patch applied.
    * - G
      - The redrawn core: ``signoff run signoff/core.toml -j 2`` (SIGNOFF OPEN on the two gate wiring rows, 225 s), and ``signoff sim signoff/core.toml match --corner tt`` on a copy of the project with the layout fault's patch applied.
+   * - H
+     - The core with both tracking transconductors: ``signoff run signoff/core.toml -j 1`` (SIGNOFF OPEN on the two gate wiring rows, 711 s, the fault caught at every corner), ``signoff sim signoff/core.toml match --corner tt`` on a copy of the project with the layout fault's patch applied, and ``signoff sim signoff/birdet.toml function --corner tt`` and ``staircase --corner tt`` (gain 0.889 and 1.31 mA, linearity 0.53 % in each channel and 0.37 mV systematic, in 6.1 and 11.1 CPU minutes).
