@@ -107,3 +107,8 @@ The first cut centred k near 12 /V at 27 C with four 9.6 um rppd units, as the f
 The 7.2 um unit was kept. The 6.0 um unit gains 0.14 % at fast_hot for 25 % more tracking current and a larger k at slow_cold, where the deviation is already 0.25 %.
 
 The loop bench first opened each servo loop at the replica gate alone. With X held by a source at its 0.6 V peak level, the RF_REF loop then read -180 degrees at DC, because a second path closed at the servo output: the difference amplifier moves the bias lines slightly, which moves the replica's tail, which the servo amplifies with its full DC gain. In operation the follower's tail moves with it and X follows, so the path cancels, but a source on X stops that. The top netlist now brings the difference amplifier's inputs out of ``birdet_open`` as IN_REF and IN_FB, strapped to ENV in ``birdet``, and the loop bench opens each servo loop between its output and everything that it drives. Both operating points then read as single negative loops (78.0 and 81.7 degrees at tt on the schematic).
+
+4. Open finding: X0 sits below X with no RF
+===========================================
+
+With no RF, X lies 31 mV above VBS at tt and 36 mV at fast_hot (ngspice ``op`` of the schematic top, RF sources at rest). M1 runs with 2.6 V across it, while the VB generator's copy is diode-connected at VB and sees about 0.7 V, and at L = 0.5 um the HV threshold falls with drain voltage. The transconductor therefore carries 17 uA at tt and 21 uA at fast_hot with no RF, I2 is about 1.7 I1, and ENV sits 15 to 20 mV above VB after every start (startup, enable, dip and collapse benches), inside the window of -25 to +25 mV that their own rows hold. The correction still meets the linearity row at every corner, because the extra current is a smooth shift of the tracking law. A copy of M1 whose drain sits near VDD, for example behind a cascode driven from VB, would put X0 on X. That changes the bias block, which is drawn next, so it is left for that change.

@@ -2,7 +2,7 @@
 
 Birdet is a matched dual RF envelope detector on IHP SG13G2 for the amplitude-feedback loop of a polar transmitter. Two pseudo-replica peak detectors take RF_REF (the transmit input) and RF_FB (the PA output coupler) at 800 to 900 MHz, and an rppd difference amplifier forms ERR = VCM + ENV_REF - ENV_FB. Equal RF at both inputs gives ERR = VCM. Every device is a thick-oxide 3.3 V device of the kit, and the block runs from 3.0 to 3.6 V over -40 to 105 C.
 
-Each channel AC-couples its input onto the gate of a large NMOS source follower (M1), which charges a hold capacitor to the RF peak less its gate-source voltage. A replica follower (M2) with an equal tail carries DC only, and a two-stage Miller servo drives its gate until its source equals the carrier-filtered hold node. M2's gate is then the envelope, with the gate-source voltage, its body effect and its drift cancelled to first order. The replica stages see only envelope-frequency signals.
+Each channel AC-couples its input onto the gate of a large NMOS source follower (M1), which charges a hold capacitor to the RF peak less its gate-source voltage. A replica follower (M2) carries DC only, and a two-stage Miller servo drives its gate until its source equals the carrier-filtered hold node XF. M2's gate is then the envelope, with the gate-source voltage, its body effect and its drift cancelled to first order. M1 conducts only near the carrier peaks, so the held level falls short of the peak by a term that grows with the amplitude. A one-sided tracking transconductor in each channel senses XF against X0 (the bias block's copy of X with no RF) and adds k n I1 (XF - X0) to the replica's tail, which cancels that term to first order (`doc/tracking_replica.rst`). The replica stages see only envelope-frequency signals.
 
 ## 1. Block diagram
 
@@ -16,9 +16,10 @@ The diagram shows one channel in full and the shared parts once.
                                                                              │   M2 gate     diffamp ── ERR
                                                     Y ───────────────────────┴── M2 source   (rppd, gain 1)
                                                     │                                            │
-                                                 I2 25 uA        RF_FB channel ── ENV_FB ────────┘ VCM
+                                  I2 = 25 uA + k n I1 (XF - X0)   RF_FB channel ── ENV_FB ───────┘ VCM
+                                  (tracker: XF against X0 = VBS)
  bias: beta multiplier (K = 4, weak inversion), start-up with re-arm, EN buffer,
-       VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator
+       VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator and VBS
 ```
 
 Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell `core` (402 x 246 um, 99,086 um2), which `layout/core.py` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image. The M1 and M2 finger groups of both channels share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, the four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield separates the two C_C blocks. Each tracking transconductor fills the corner beside its channel's C_C block, with its two input pairs in their own centroids, each in a well on its own tail, and the sink Mt interleaved with its copy Mout. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
@@ -72,7 +73,7 @@ The top cell `birdet` in `circuits/birdet.sp` has the ports below. The envelope 
 | EN | input | 0 or VDD | high enables; low draws under 1 uA |
 | VDD, VSS | supply | 3.0 to 3.6 V | -40 to 105 C |
 
-The drawn cell `core` adds the pins G_REF and G_FB (replica gates, strapped to ENV_REF and ENV_FB in `birdet.sp`), X_REF and X_FB (hold nodes) and the bias lines VB, VBN, VBNC, VBP and VBPC.
+The drawn cell `core` adds the pins G_REF and G_FB (replica gates, strapped to ENV_REF and ENV_FB in `birdet.sp`), X_REF and X_FB (hold nodes) and the bias lines VB, VBN, VBNC, VBP, VBPC and VBS (X0 for the tracking transconductors).
 
 ## 4. Use
 
@@ -107,18 +108,18 @@ Each block, bench and script has one home, as the table shows.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: bias, follower, replica, servo, channel, core, diffamp, birdet |
+| `circuits/` | one SPICE subcircuit a block: bias, follower, replica, servo, tracker, channel, core, diffamp, birdet |
 | `layout/` | `core.py`, the core's KLayout script, and `png.py`, which draws `doc/img/core_layout.png` |
 | `benches/` | one ngspice deck a bench, `fixture.sp` with the sources and loads they share, `reference.sp` with the reference resistor copy of the bias benches, and the command benches `model.py` (the model) and `fringe.py` (the function deck with the kit's device fringe restored) |
 | `measure/` | Python measurement code that the benches run as post scripts, and the model fit |
 | `model/` | `birdet.va`, the Verilog-A envelope model, the polar-loop deck and script, and the model linearity deck and script |
 | `records/` | configurations and scripts of the datasheet records and the AM sweep, all outside CI |
-| `signoff/` | `birdet.toml` and `core.toml`, the locked `birdet.limits.toml` and `core.limits.toml`, and `pending` |
+| `signoff/` | `birdet.toml` and `core.toml`, the locked `birdet.limits.toml`, `core.limits.toml`, `bias.limits.toml` and `diffamp.limits.toml` (the last two not included yet, because the bias block and the difference amplifier are not drawn), and `pending` |
 | `corners/` | the crossed-corner configuration and the offset breakdown script, both outside CI |
 | `tests/` | pytest tests, `tests/cases/` with their inputs, `tests/faults/` with planted-fault patches |
 | `doc/` | datasheet, design review, design-failure notes, offset budget, crossed corners, gate wiring, plots and their generator |
 
-`circuits/core.sp` is the drawn cell: both channels with each servo loop open at its replica gate. `birdet_open` in `circuits/birdet.sp` instantiates it and leaves the difference amplifier's feedback open too, and the closed top `birdet` straps all three loops. The loop testbench probes the product netlist through `birdet_open`, so no loop is rebuilt in a testbench. The headroom bench alone builds the top from the schematic channel (`channel` in `circuits/channel.sp`), because it probes devices by name.
+`circuits/core.sp` is the drawn cell: both channels with each servo loop open at its replica gate. `birdet_open` in `circuits/birdet.sp` instantiates it and leaves the difference amplifier's inputs and feedback open too, and the closed top `birdet` straps them all. The difference amplifier's inputs are opened with the servo loops because it returns to each servo through the bias lines as well as through the replica (`doc/tracking_replica.rst`, Section 3). The loop testbench probes the product netlist through `birdet_open`, so no loop is rebuilt in a testbench. The headroom bench alone builds the top from the schematic channel (`channel` in `circuits/channel.sp`), because it probes devices by name.
 
 ## 6. Measurement code
 
