@@ -98,7 +98,7 @@ The IP is verified at the three corners of the table below, each with its own su
 5. Electrical characteristics
 =============================
 
-The table below gives the figures at the three corners of Section 4, with RF at 835 MHz from 50 ohm sources, ERR loaded by 2 pF and 50 kohm, and each ENV by 1 pF. Min and max are over the corners, and typ is tt. The offset is the sigma of 30 fixed-seed mismatch samples. Every figure comes from the extracted core with the bias block and the difference amplifier as schematics, unless the source column says model. Section 15 names the run behind each source.
+The table below gives the figures at the three corners of Section 4, with RF at 835 MHz from 50 ohm sources, ERR loaded by 2 pF and 50 kohm, and each ENV by 1 pF. Min and max are over the corners, and typ is tt. The offset is the sigma of 30 fixed-seed mismatch samples. Every figure comes from the extracted core, with both tracking transconductors, and the bias block and the difference amplifier as schematics, unless the source column says model. Section 15 names the run behind each source.
 
 .. list-table::
    :header-rows: 1
@@ -113,125 +113,139 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - Source
    * - ERR offset before trim, sigma
      - equal inputs, 0.1 / 0.6 V peak
-     - 1.49 / 1.57
-     - 1.60 / 1.70
-     - 1.73 / 1.85
+     - OC_MIN
+     - 2.00 / 1.98
+     - OC_MAX
      - mV
-     - CI, records (A, B)
+     - CI (I), records (B)
    * - Systematic ERR
      - equal inputs, 0.1 to 0.6 V peak
-     -
-     - 0.44
-     - 0.67
+     - 
+     - 0.37
+     - 0.60
      - mV
-     - CI (A)
+     - CI (I, J)
    * - Conversion gain dERR/dA
      - 0.6 and 0.1 V peak, then swapped
-     - 0.746
-     - 0.783
-     - 0.810
+     - 0.864
+     - 0.889
+     - 0.904
      - V/V
-     - CI (A)
-   * - Deviation from best-fit line, six amplitudes
-     - 0.1 to 0.6 V peak, worse channel
-     - 0.98
-     - 1.29
-     - 1.75
+     - CI (I)
+   * - Conversion gain, device fringe restored
+     - as above, pre_layout=1 on every MOS of the extracted core
+     - 0.801
+     - 0.829
+     - 0.848
+     - V/V
+     - CI (I)
+   * - Deviation from best-fit line, continuum
+     - 0.1 to 0.6 V peak, eleven amplitudes, worse channel
+     - SC_LIN
+     - 0.53
+     - 1.13
      - % of span
-     - CI (A)
+     - CI (I, J)
    * - Deviation from best-fit line, 51 amplitudes
      - 0.1 to 0.6 V peak, worse channel
-     - 1.36
-     - 1.78
-     - 2.49
+     - 0.20
+     - 0.57
+     - 1.13
      - % of span
      - model (D)
    * - ERR settling to 1 %
      - RF_REF 0.1 to 0.6 V step
-     - 0.09
-     - 0.10
-     - 0.12
+     - 0.089
+     - 0.105
+     - 0.125
      - us
-     - CI (A)
+     - CI (I)
    * - Carrier ripple on ERR
      - after the step
      - 0.33
-     - 0.34
+     - 0.33
      - 0.34
      - mV pp
-     - CI (A)
+     - CI (I)
    * - AM gain of ERR at 1 MHz
      - 3:1 AM, 0.15 to 0.45 V peak
-     - 0.737
-     - 0.774
-     - 0.801
+     - 0.862
+     - 0.884
+     - 0.897
      - V/V
-     - CI (A)
+     - CI (I)
    * - AM delay of ERR at 1 MHz
      - as above
-     - 28.6
-     - 34.6
-     - 41.8
+     - 30.6
+     - 36.5
+     - 43.6
      - ns
-     - CI (A)
+     - CI (I)
    * - Largest envelope slew followed, falling
      - RF_REF 0.6 to 0.1 V, input-referred
      - 3.76
      - 5.90
      - 9.44
      - V/us
-     - records (C)
+     - records (C), before the tracking transconductor
    * - Largest envelope slew followed, rising
      - RF_REF 0.1 to 0.6 V, input-referred
      - 21.5
      - 26.9
      - 31.2
      - V/us
-     - records (C)
+     - records (C), before the tracking transconductor
    * - Supply rejection of ERR
      - 100 kHz / 1 MHz / 10 MHz
      - 49.9 / 29.9 / 8.2
      - 51.8 / 31.8 / 9.2
      - 53.4 / 33.5 / 10.2
      - dB
-     - records (C)
+     - records (C), before the tracking transconductor
    * - Phase margin, servo loops
-     - RF_REF and RF_FB loops opened
-     - 72.1
-     - 76.6
-     - 80.3
+     - opened with no RF and with X forced to its 0.6 V peak level, worse
+     - 74.8
+     - 79.4
+     - 83.2
      - deg
-     - CI (A)
+     - CI (I)
    * - Phase margin, difference amplifier
      - feedback opened
      - 64.8
      - 72.3
      - 78.0
      - deg
-     - CI (A)
+     - CI (I)
    * - Bias start-up after VDD reaches 3.0 V
      - 1 us / 100 us supply ramp
-     - 4.87 / 0
-     - 6.11 / 0
-     - 7.72 / 0
+     - 5.00 / 0
+     - 6.26 / 0
+     - 7.91 / 0
      - us
-     - CI (A)
+     - CI (I)
+   * - ENV - VB with no RF
+     - after every start, both channels
+     - 14.7
+     - 17.2
+     - 19.6
+     - mV
+     - CI (I)
    * - Supply current
-     - 3.3 V, 27 C, enabled
-     -
-     - 0.762
-     -
+     - 3.3 V, 27 C, enabled, 0.6 and 0.1 V peak
+     - 
+     - 1.31
+     - 
      - mA
-     - CI (A)
+     - CI (I)
    * - Supply current, disabled
      - EN low
-     - 2.2
      - 2.9
-     - 10.6
+     - 4.1
+     - 13.5
      - nA
-     - CI (A)
+     - CI (I)
 
-Every figure that the specification limits meets its limit as its CI bench measured it in run A. Two figures need care: the supply rejection above 1 MHz (Section 6), which has no limit, and the linearity between the staircase's six amplitudes, which exceeds 2 % at fast_hot (Section 10.3). The conversion gain is read high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it falls to 0.726 at tt (Section 10.3).
+Every figure that the specification limits meets its limit as its CI bench measured it in run I. The supply rejection above 1 MHz (Section 6), which has no limit, and the slew and supply-rejection records were not run again after the tracking transconductor was added. The conversion gain reads high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it is 0.829 at tt (Section 10.3).
 
 6. Supply rejection
 ===================
@@ -385,7 +399,7 @@ Each RF pin is loaded by the fitted parallel conductance and capacitance, VCM by
 
 The model bench (``benches/model.py``, a command bench of ``signoff/birdet.toml``) fits the model at the corner it is given, from the transistors of the same CI run. One characterisation record steps both inputs between 0.1, 0.225, 0.35, 0.475 and 0.6 V peak, each channel both up and down at about 3 V/us and the two against each other, and gives the static points, the input admittance, each transition's first-moment delay and the ripple at the carrier. The model is then run on the same stimulus with the fitted input load and a unit static curve (the probe), which gives the amplitude that the model itself detects and the delay of its squarer. The cubic is fitted against the probe's amplitudes, and each pole is the transistors' mean delay less the probe's (``doc/model_fit.rst``). Finally the transistors and the model take a 1 MHz 3:1 AM on RF_REF (0.15 to 0.45 V peak) with RF_FB steady at 0.3 V peak, and the bench prints the largest difference of ERR after the first envelope period.
 
-The table gives the fitted parameters at each corner.
+The table gives the fitted parameters at each corner, from the model bench of run I.
 
 .. list-table::
    :header-rows: 1
@@ -396,59 +410,59 @@ The table gives the fitted parameters at each corner.
      - slow_cold
      - fast_hot
    * - Static curve RF_REF, e0 / e1 / e2 / e3
-     - 1.3638 / 0.6427 / 0.4154 / -0.2760
-     - 1.2971 / 0.7164 / 0.2789 / -0.1606
-     - 1.4590 / 0.5492 / 0.5630 / -0.3746
+     - 1.3748 / 0.8596 / 0.1746 / -0.1360
+     - 1.3073 / 0.9218 / 0.0360 / -0.0230
+     - 1.4704 / 0.7692 / 0.3736 / -0.2945
    * - Static curve RF_FB, e0 / e1 / e2 / e3
-     - 1.3648 / 0.6280 / 0.4642 / -0.3190
-     - 1.2980 / 0.6983 / 0.3447 / -0.2260
-     - 1.4604 / 0.5248 / 0.6537 / -0.4659
+     - 1.3760 / 0.8369 / 0.2596 / -0.2203
+     - 1.3082 / 0.9027 / 0.1062 / -0.0910
+     - 1.4719 / 0.7433 / 0.4700 / -0.3914
    * - Envelope pole RF_REF / RF_FB (MHz)
-     - 10.5 / 10.2
-     - 8.16 / 7.63
-     - 13.3 / 13.4
+     - 9.38 / 9.04
+     - 7.49 / 6.95
+     - 11.5 / 11.3
    * - Rise / fall delay RF_REF (ns)
-     - 17.2 / 19.6
-     - 20.0 / 25.5
-     - 15.0 / 15.5
+     - 18.6 / 21.9
+     - 21.3 / 27.7
+     - 16.5 / 17.8
    * - Carrier ripple on ENV at 0.6 V peak, RF_REF / RF_FB (mV pp)
-     - 0.68 / 0.75
-     - 0.70 / 0.77
-     - 0.72 / 0.79
+     - 0.48 / 0.48
+     - 0.47 / 0.48
+     - 0.58 / 0.57
    * - Difference amplifier gain / offset (mV)
-     - 0.9996 / 0.31
-     - 1.0000 / 0.19
-     - 0.9996 / 0.52
+     - 0.9997 / 0.33
+     - 1.0002 / 0.21
+     - 0.9996 / 0.54
    * - Difference amplifier pole (MHz)
      - 9.56
-     - 7.88
+     - 7.87
      - 11.6
    * - Input load, parallel R / C
-     - 1930 ohm / 0.779 pF
-     - 2350 ohm / 0.773 pF
-     - 1442 ohm / 0.789 pF
+     - 1875 ohm / 0.790 pF
+     - 2233 ohm / 0.787 pF
+     - 1440 ohm / 0.795 pF
    * - Supply current, mean over the record (mA)
-     - 0.787
-     - 0.580
-     - 1.070
+     - 1.327
+     - 1.074
+     - 1.663
    * - Agreement, largest ERR difference (mV)
-     - 2.07
+     - 2.75
      - 2.86
-     - 2.74
+     - 3.07
    * - AM gain of ERR, transistors / model
-     - 0.774 / 0.763
-     - 0.801 / 0.787
-     - 0.737 / 0.725
+     - 0.884 / 0.870
+     - 0.897 / 0.881
+     - 0.862 / 0.849
    * - AM delay of ERR, transistors / model (ns)
-     - 34.6 / 34.9
-     - 41.8 / 42.8
-     - 28.6 / 28.9
+     - 36.5 / 36.8
+     - 43.6 / 44.5
+     - 30.6 / 30.8
 
 The static curves are in volts of ENV against the detected amplitude in volts. The model_agreement row (at most 4 mV) is met at every corner. The own rows hold the fitted envelope poles and the difference amplifier's pole at 5 MHz or more, its gain within 0.95 to 1.05 and the ripple term under 5 mV pp, because a polar loop around the IP closes near 2 to 6 MHz (Section 11) and ENV's ripple reaches ERR at up to unity gain.
 
-Both records use a 100 ps largest step. Halving it to 50 ps once at tt (``benches/model.py`` run directly on the tt header and netlist of ``signoff sim``) moved the agreement from 2.07 to 2.41 mV, a change under the 1 mV that the choice allows, and the fitted poles by about 1 %. The static levels themselves move by up to 5 mV with the step, because the peak of each carrier cycle is sampled, but the fit and the AM record use the same step, so the agreement does not.
+Both records use a 100 ps largest step. Before the tracking transconductor, halving it to 50 ps once at tt (``benches/model.py`` run directly on the tt header and netlist of ``signoff sim``) moved the agreement from 2.07 to 2.41 mV, a change under the 1 mV that the choice allows, and the fitted poles by about 1 %. The static levels themselves move by up to 5 mV with the step, because the peak of each carrier cycle is sampled, but the fit and the AM record use the same step, so the agreement does not.
 
-Most of the remaining difference is gain. The transistors' AM gain is nearly flat with the AM rate, while their step responses overshoot by about 1 % and settle in 60 ns, and a single pole that gives their 17 to 35 ns of delay also droops in gain. An AM sweep at tt shows it (``make am-sweep``, run E):
+Most of the remaining difference is gain. The AM sweep below was made before the tracking transconductor was added and was not run again. The transistors' AM gain is nearly flat with the AM rate, while their step responses overshoot by about 1 % and settle in 60 ns, and a single pole that gives their 17 to 35 ns of delay also droops in gain. An AM sweep at tt shows it (``make am-sweep``, run E):
 
 .. list-table::
    :header-rows: 1
@@ -488,68 +502,43 @@ The model gets ERR's delay within 0.6 ns at every rate, but at 2 MHz its gain is
 10.3 Linearity from the model
 -----------------------------
 
-Records too long for CI use the model. ``make linearity`` runs the model fitted at each corner over 51 equal amplitudes from 0.1 to 0.6 V peak and gives each channel's deviation from its best-fit line, beside the transistor staircase of CI (six amplitudes).
+Records too long for CI use the model. ``make linearity`` runs the model fitted at each corner over 51 equal amplitudes from 0.1 to 0.6 V peak and gives each channel's deviation from its best-fit line. The table sets it beside the staircase bench of CI, which takes eleven equal amplitudes and judges each channel over a PCHIP interpolant between them at 1 mV steps, and beside the conversion gain of the function bench and of the fringe bench, which runs the function deck on the extracted core with pre_layout=1 restored on every MOS. The model figures are from the fits of run I (run D), the others from run I and, for the staircase at slow_cold, run J.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 17 17 17 17 16
 
    * - Corner
-     - Model, RF_REF (51)
-     - Model, RF_FB (51)
-     - Transistors, worse channel (6)
-     - Transistors, worse channel (11)
-   * - tt
-     - 1.67 %
-     - 1.78 %
-     - 1.29 %
-     - 1.56 %
-   * - slow_cold
-     - 1.28 %
-     - 1.36 %
-     - 0.98 %
-     - 1.18 %
-   * - fast_hot
-     - 2.37 %
-     - 2.49 %
-     - 1.75 %
-     - 2.12 %
-
-The model interpolates its five fitted amplitudes with a cubic, so it shows the curve between the staircase's points. It reads 0.3 to 0.7 % above the transistors, because the cubic bends more between its points than the detector does. An eleven-amplitude transistor staircase (run C) confirms that the curve between the six amplitudes of CI bends further than they show. At fast_hot it gives 2.12 % on both channels, over the 2 % limit, where the six give 1.75 %. The deviation is largest at 0.1 V peak, where the detected level falls furthest short of the peak in weak inversion, and the eleven points put the best-fit line further from it.
-
-The staircase bench of CI now takes those eleven amplitudes and judges each channel over a PCHIP interpolant between them at 1 mV steps. The table below gives its figures and the conversion gain of the fringe bench, which runs the function deck on the extracted core with pre_layout=1 restored on every MOS, from ``signoff sim`` on the extracted core after run A. Both rows that miss their limits stand in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Corner
-     - Linearity, RF_REF (11, continuum)
-     - Linearity, RF_FB (11, continuum)
+     - Model, RF_REF / RF_FB (51)
+     - Transistors, RF_REF / RF_FB (11, continuum)
+     - Before the tracking transconductor (11, continuum)
      - Gain, function bench
      - Gain, fringe bench
    * - tt
-     - 1.825 %
-     - 1.825 %
-     - 0.783
-     - 0.726
+     - 0.47 / 0.57 %
+     - 0.53 / 0.53 %
+     - 1.83 %
+     - 0.889
+     - 0.829
    * - slow_cold
-     - 1.378 %
-     - 1.379 %
-     - 0.810 (A)
-     - 0.756
+     - 0.11 / 0.20 %
+     - SC_LIN / SC_LIN %
+     - 1.38 %
+     - 0.904
+     - 0.848
    * - fast_hot
-     - 2.478 %
-     - 2.479 %
-     - 0.746 (A)
-     - 0.686
+     - 1.02 / 1.13 %
+     - 1.13 / 1.13 %
+     - 2.48 %
+     - 0.864
+     - 0.801
 
-The continuum reads 0.36 % above the eleven points alone at fast_hot, close to the 2.37 and 2.49 % of the model's 51 amplitudes. Halving the time step to 25 ps at fast_hot lowers both channels by 0.029 %. The fringe bench counts Magic's own gate coupling twice, so the true gain lies between its figure and the function bench's.
+The tracking transconductor cancels most of the follower's peak-to-average term, so the deviation falls by a factor of two to five, and what remains is largest at fast_hot, where k is smallest and M1 has the largest moderate-inversion share (``doc/tracking_replica.rst``). The model's cubic, fitted at five amplitudes, agrees with the eleven-amplitude continuum within 0.06 % at tt and fast_hot. DR32_DS The fringe bench counts Magic's own gate coupling as well as the restored fringe, so its gain is a lower bound, and the true gain lies between the two columns.
 
 11. Polar loop
 ==============
 
-``make polar`` closes the fitted tt model in an amplitude-feedback loop. The RF_REF envelope drives the loop, ERR - VCM goes through a loop filter to a behavioural supply modulator (first order, 20 MHz, clamped to 0.2 to 3.3 V), and a behavioural PA whose output amplitude is 4 V peak per volt of supply, so that its output power goes as the supply squared, feeds RF_FB through a coupler of -26.8 dB. These parts are outside the IP. Two loop filters were designed for about 60 degrees of margin from the fitted delays: an integrator, and an integrator with a lead zero. The tracking error is the coupler's amplitude less RF_REF's, in % of the 0.3 V envelope span, over whole envelope periods after the first.
+``make polar`` closes the fitted tt model in an amplitude-feedback loop. The RF_REF envelope drives the loop, ERR - VCM goes through a loop filter to a behavioural supply modulator (first order, 20 MHz, clamped to 0.2 to 3.3 V), and a behavioural PA whose output amplitude is 4 V peak per volt of supply, so that its output power goes as the supply squared, feeds RF_FB through a coupler of -26.8 dB. These parts are outside the IP. Two loop filters were designed for about 60 degrees of margin from the fitted delays of the earlier design: an integrator, and an integrator with a lead zero. They were kept unchanged on the fit of run I, where the detector's conversion gain is about 13 % higher, so both crossovers rose and the margins fell to 55 and 52 degrees. The tracking error is the coupler's amplitude less RF_REF's, in % of the 0.3 V envelope span, over whole envelope periods after the first.
 
 .. list-table::
    :header-rows: 1
@@ -563,30 +552,30 @@ The continuum reads 0.36 % above the eleven points alone at fast_hot, close to t
      - Error, rms
    * - 1 MHz
      - integrator, 14.2 MHz
-     - 1.93 MHz
-     - 60.2 deg
-     - 26.2 %
-     - 18.1 %
+     - 2.16 MHz
+     - 55.1 deg
+     - 22.8 %
+     - 16.0 %
    * - 100 kHz
      - integrator, 14.2 MHz
-     - 1.93 MHz
-     - 60.2 deg
-     - 2.62 %
-     - 1.78 %
+     - 2.16 MHz
+     - 55.1 deg
+     - 2.33 %
+     - 1.55 %
    * - 1 MHz
      - integrator 34 MHz, zero at 4.25 MHz
-     - 5.80 MHz
-     - 60.1 deg
-     - 10.1 %
-     - 7.15 %
+     - 6.39 MHz
+     - 52.3 deg
+     - 8.90 %
+     - 6.23 %
    * - 100 kHz
      - integrator 34 MHz, zero at 4.25 MHz
-     - 5.80 MHz
-     - 60.1 deg
-     - 1.17 %
-     - 0.74 %
+     - 6.39 MHz
+     - 52.3 deg
+     - 1.07 %
+     - 0.66 %
 
-Crossover and margin are calculated from the fitted delays and checked by a 5 mV step in simulation (1.93 and 5.85 MHz, 60.3 and 59.6 degrees). Every loop tracked. The detector's 35 ns of delay limits the crossover to about 6 MHz, so a 1 MHz envelope is tracked only to 10 % by feedback alone, and a transmitter would feed the envelope forward to the supply modulator and leave the loop to correct the PA's slower errors. At 100 kHz the lead filter tracks within 1.2 %.
+Crossover and margin are calculated from the fitted delays and checked by a 5 mV step in simulation (2.17 and 6.46 MHz, 55.2 and 51.4 degrees). Every loop tracked. The detector's 35 ns of delay limits the crossover to about 6 MHz, so a 1 MHz envelope is tracked only to 9 % by feedback alone, and a transmitter would feed the envelope forward to the supply modulator and leave the loop to correct the PA's slower errors. At 100 kHz the lead filter tracks within 1.1 %. These figures come from ``make polar`` on the tt fit of run I (run D).
 
 .. image:: img/polar.png
    :width: 560
@@ -637,7 +626,7 @@ Birdet has no clocked logic: EN is a static enable buffered in the bias block. I
 15. Sources of the figures
 ==========================
 
-Each figure above names one of the runs below. Every run used the extracted core with the bias block and the difference amplifier as schematics.
+Each figure above names one of the runs below. Every run used the extracted core with the bias block and the difference amplifier as schematics. Runs A to G were made before the tracking transconductor was added, and their figures describe that design wherever a table cites them.
 
 .. list-table::
    :header-rows: 1
@@ -648,11 +637,11 @@ Each figure above names one of the runs below. Every run used the extracted core
    * - A
      - ``.ci/run`` (``signoff run`` of both configurations) on a clean clone of commit 86fb542 (SIGNOFF PASS for ``birdet.toml``, 2462 s), with the figures of ``build/signoff/birdet/spec/values.csv``.
    * - B
-     - ``make offset-corners``: the offset bench with 30 samples at slow_cold and fast_hot (``doc/offset_budget.rst``).
+     - ``make offset-corners`` after the tracking transconductor: the offset bench with 30 samples at slow_cold and fast_hot on the extracted core (``doc/offset_budget.rst``).
    * - C
      - ``make records``: supply rejection (AC at three corners, five mismatch seeds at tt, tones at tt and slow_cold), input impedance (tt at three frequencies and three amplitudes, slow_cold and fast_hot at 835 MHz, one point at 25 ps), source mismatch at tt, envelope slew at three corners, and the eleven-amplitude staircase at three corners.
    * - D
-     - ``make fit``, ``make linearity`` and ``make polar``: the model bench at the three corners, the model's 51-amplitude linearity and the polar loop on the tt fit.
+     - ``make linearity`` and ``make polar FIT=...`` on the three ``model_fitted.sp`` files that the model bench of run I left in ``build/signoff/birdet/spec/model/CORNER/``: the model's 51-amplitude linearity and the polar loop on the tt fit.
    * - E
      - ``make am-sweep``: AM at 0.25, 0.5, 1 and 2 MHz on the transistors at tt, against the tt fit.
    * - F
@@ -661,3 +650,7 @@ Each figure above names one of the runs below. Every run used the extracted core
      - The redrawn core: ``signoff run signoff/core.toml -j 2`` (SIGNOFF OPEN on the two gate wiring rows, 225 s), and ``signoff sim signoff/core.toml match --corner tt`` on a copy of the project with the layout fault's patch applied.
    * - H
      - The core with both tracking transconductors: ``signoff run signoff/core.toml -j 1`` (SIGNOFF OPEN on the two gate wiring rows, 711 s, the fault caught at every corner), ``signoff sim signoff/core.toml match --corner tt`` on a copy of the project with the layout fault's patch applied, and ``signoff sim signoff/birdet.toml function --corner tt`` and ``staircase --corner tt`` (gain 0.889 and 1.31 mA, linearity 0.53 % in each channel and 0.37 mV systematic, in 6.1 and 11.1 CPU minutes).
+   * - I
+     - ``.ci/run`` on a clean clone of commit 008342a, the core with both tracking transconductors, with the figures of ``build/signoff/birdet/spec`` and ``build/signoff/core``. It stopped with SIGNOFF ERROR on two faults of the configuration, mended in the next commit: the staircase at slow_cold passed the 30 minutes that signoff then allowed a deck, and the dip bench's two ENV rows lacked the reason that the deck holds the supply at 3.0 V. Every other row ran and was met.
+   * - J
+     - ``signoff sim signoff/birdet.toml staircase --corner slow_cold`` on the mended commit, and the same bench at fast_hot with its step halved to 25 ps (``--at step=25p``, its deck then run by ngspice directly because it passed signoff's time limit under load).

@@ -169,10 +169,75 @@ The model and the records outside CI found the two cases below. Neither breaks a
    * - DR20
      - The staircase bench takes six amplitudes, 0.1 V apart, and the curve bends most between 0.1 and 0.2 V peak. At fast_hot eleven amplitudes give a deviation from the best-fit line of 2.12 % on both channels, over the 2 % limit, where the six give 1.75 %.
      - serious
-     - The staircase bench takes eleven equal amplitudes and judges each channel over a PCHIP interpolant between them. No circuit change yet, so the rows linearity_ref and linearity_fb stand in ``signoff/pending``.
+     - The staircase bench takes eleven equal amplitudes and judges each channel over a PCHIP interpolant between them, and the tracking transconductor of DR23 cancels the bend.
      - An eleven-amplitude staircase deck on the extracted core, since replaced by the staircase bench: 2.12 % at fast_hot, 1.56 % at tt and 1.18 % at slow_cold at the points alone. Staircase bench over the continuum: 2.48 % at fast_hot, 1.82 % at tt and 1.38 % at slow_cold. ``make linearity``: 2.37 and 2.49 % at fast_hot from the model.
    * - DR21
      - The difference amplifier's output device has its source on VDD and its Miller capacitor across gate and drain, so above its dominant pole ERR follows the supply. Supply rejection of ERR falls to 9 dB at 10 MHz.
      - minor
      - None yet. The specification sets no limit, and the datasheet states that the supply must be quiet above 1 MHz.
      - ``make records``, psrr bench: 51.8, 31.8 and 9.2 dB at 100 kHz, 1 MHz and 10 MHz at tt (datasheet Section 6).
+
+5. Review of the tracking replica and the redrawn core
+======================================================
+
+The plan was reviewed again before the envelope-tracking replica current was designed and the core redrawn. The table gives each case, its fix and the run that covers it. "CI run" means the whole ``.ci/run`` on a clean clone of commit 008342a (run I of the datasheet), on the extracted core with the bias block and the difference amplifier as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - DR22
+     - Magic writes pre_layout=0 on every MOS, which drops the outer fringe capacitance and 10 nm of gate overlap that the kit's HV models expect the extractor to add back. One M1 group loads its gate with 102.0 fF as the schematic writes it, 82.4 fF as Magic writes it and 114.1 fF with pre_layout=1 (tt, 835 MHz). Before the tracking replica current the extracted core read 0.783 at tt, the schematic 0.760 and the fringe bound 0.726, under the 0.75 floor.
+     - serious
+     - The pending row ``extracted_device_fringe`` (reason starting 'tool:'), the fringe command bench, which runs the function deck on the extracted core with pre_layout=1 restored and holds the gain window, and the gain raised by the tracking replica current (DR23). The old row schematic_gain_gap is closed with this cause.
+     - CI run, fringe bench: 0.829 at tt, 0.848 at slow_cold and 0.801 at fast_hot (354 devices restored). Function bench: 0.889, 0.904 and 0.864.
+   * - DR23
+     - The replica carries M1's current as DC while M1 conducts in pulses, so n UT ln(exp(-a) I0(a)) is never cancelled. Over the continuum the extracted core deviated from its line by 2.48 % at fast_hot, 1.82 % at tt and 1.38 % at slow_cold.
+     - serious
+     - The one-sided tracking transconductor of each channel (``circuits/tracker.sp``, ``doc/tracking_replica.rst``) adds k n I1 (XF - X0) to the replica's tail, and the staircase takes eleven equal amplitudes judged over a PCHIP interpolant.
+     - CI run, staircase bench: 0.53 % at tt, SC_LIN % at slow_cold and 1.13 % at fast_hot, equal in both channels. Tests ``test_continuum_of_the_detector_from_eleven_points`` and ``test_six_points_of_the_detector_read_low``.
+   * - DR24
+     - A tracking current that senses ENV closes a positive loop that can power up with ENV at VSS.
+     - serious
+     - The transconductor senses XF against X0 (the VB generator's node VBS, now a pin of the core) and can only add current, so I2 never falls below I1 and no loop closes through ENV.
+     - CI run, ENV - VB at the end of every bench that starts from no bias, within -25 to +25 mV: +14.7 to +19.6 mV at every corner in both channels (startup, enable, dip and collapse benches).
+   * - DR25
+     - The servo's margin was judged with no RF only, where the tracking current is zero. At 0.6 V peak M2 carries about 8 I1.
+     - serious
+     - The loop bench also forces X of each channel to the level that 0.6 V peak gives at the corner, found by a transient in the same deck, and the locked margins take the worse of the two operating points. The difference amplifier's inputs are opened with the servo loop (``doc/tracking_replica.rst``, Section 3).
+     - CI run, loop bench: servo phase margins 79.4 / 83.2 deg at tt, 82.5 / 85.5 at slow_cold and 74.8 / 79.3 at fast_hot (RF_REF, no RF / X forced), gain margins at least 13.0 dB.
+   * - DR26
+     - The correction adds offset: the transconductor's input offset and any mismatch of its current copy reach ENV.
+     - minor
+     - Input pairs sized as the servo's, the sink and its copy interleaved, the gain resistor in four units. The terms are in ``doc/offset_budget.rst``, Section 6.
+     - CI run, offset bench at tt: 2.00 and 1.98 mV sigma at 0.1 and 0.6 V peak, against 1.60 and 1.70 mV before.
+   * - DR27
+     - A 1/T tracking gain centred low leaves the hot corner short.
+     - minor
+     - k is set by rppd against the reference and centred near 16 /V at 27 C, 13 /V at 105 C, after a first cut centred at 12 /V left 1.45 % at fast_hot on the schematic.
+     - Staircase bench at fast_hot on the schematic: 1.45, 1.23 and 1.09 % for k about 12, 16 and 19 /V at 27 C (``doc/tracking_replica.rst``, Section 3).
+   * - DR28
+     - CI took 41 minutes, over its 30-minute aim, with the model bench starting last.
+     - minor
+     - The locked rows are reordered longest bench first. The staircase is one eleven-amplitude run, which cost less CPU than eleven short runs (396 against 597 s at tt).
+     - CI run: CI_TIME
+   * - DR29
+     - The follower array's inner tap columns touched M1 of the RF_REF channel only.
+     - minor
+     - The quarters rotate the group order and every tap column has a dummy on both sides, so every group type has the same neighbours. REF is drawn as the mirror image of FB.
+     - ``signoff run signoff/core.toml``: core_match at most 0.003 mV over the three corners and both amplitudes.
+   * - DR30
+     - The gates coupled by 4.06 fF across the axis, and matched nets had unequal neighbours (X 6.4 %, Y 7.4 %, G 10.8 % apart between the channels).
+     - minor
+     - A grounded shield between the C_C blocks and grounded spare tracks at the edges of every matched bundle. The wiring bench prints each matched net of both channels, and the own row wiring_match holds the largest difference to 5 %.
+     - Wiring bench: the gates couple by 0.61 fF, and the largest difference is 0.24 % (X), over gate, X, XF, Y, G, ENV, S and T.
+   * - DR32
+     - The staircase's time step was not checked, and M1 conducts for about 140 ps of each carrier period at 0.6 V peak.
+     - minor
+     - The staircase's step halved once at fast_hot.
+     - DR32_TEXT

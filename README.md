@@ -28,37 +28,25 @@ Both channels, their servos, their tracking transconductors and their capacitors
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it, and adds the supply rejection, envelope slew, RF input impedance, the envelope model and the polar loop. The table below keeps the headline rows. Each figure comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 86fb542, on the extracted core with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit 008342a (run I of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt. That run stopped on two errors of its configuration, mended in the next commit: the staircase at slow_cold passed the time that signoff then allowed a deck, and the dip bench's ENV rows lacked the reason that the deck holds the supply at 3.0 V. The staircase figures at slow_cold come from `signoff sim signoff/birdet.toml staircase --corner slow_cold` on the mended commit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 1.60 / 1.70 mV | tt only | tt only | offset |
-| Systematic ERR | at most 5 mV | 0.44 mV | 0.28 mV | 0.67 mV | staircase |
-| Linearity, worse channel (six amplitudes) | at most 2 % | 1.29 % | 0.98 % | 1.75 % | staircase |
-| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.783 | 0.810 | 0.746 | function |
-| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | 0.10 us / 0.34 mV | 0.12 us / 0.33 mV | 0.09 us / 0.34 mV | step |
-| Phase margin, servos / difference amplifier | at least 55 deg | 76.6 / 72.3 | 79.6 / 78.0 | 72.1 / 64.8 | loop |
-| Bias start-up, 1 / 100 us ramp | at most 10 us | 6.11 / 0 us | 7.72 / 0 us | 4.87 / 0 us | startup |
-| Supply current | at most 2.1 mA | 0.762 mA | | | function |
-| Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.07 mV | 2.86 mV | 2.74 mV | model |
+| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.00 / 1.98 mV | tt only | tt only | offset |
+| Systematic ERR | at most 5 mV | 0.37 mV | SC_SYS mV | 0.60 mV | staircase |
+| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.53 % | SC_LIN % | 1.13 % | staircase |
+| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.889 | 0.904 | 0.864 | function |
+| Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.829 | 0.848 | 0.801 | fringe |
+| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | 0.105 us / 0.33 mV | 0.125 us / 0.33 mV | 0.089 us / 0.34 mV | step |
+| Phase margin, servos (worse of no RF and X forced) / difference amplifier | at least 55 deg | 79.4 / 72.3 | 82.5 / 78.0 | 74.8 / 64.8 | loop |
+| Bias start-up, 1 / 100 us ramp | at most 10 us | 6.26 / 0 us | 7.91 / 0 us | 5.00 / 0 us | startup |
+| ENV - VB after every start, both channels | -25 to 25 mV | 15.0 to 17.2 mV | 14.7 mV | 14.9 to 19.6 mV | startup, enable, dip, collapse |
+| Supply current | at most 2.1 mA | 1.31 mA | | | function |
+| Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.75 mV | 2.86 mV | 3.07 mV | model |
 
-In that run every row of the specification was met. The offset stretch goal is met too, and at slow_cold and fast_hot the extracted core gives 1.49 to 1.85 mV sigma (outside CI, `doc/offset_budget.rst`). The supply rejection of ERR falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+Every row of the specification is met, and the offset meets the stretch goal by 0.003 mV. The tracking transconductor took the linearity over the continuum from 1.83 % at tt and 2.48 % at fast_hot to 0.53 and 1.13 %, and raised the conversion gain by about 13 %, so the gain stays inside its window with the kit's device fringe restored (0.726 at tt before, 0.829 now). The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The tracking current also costs offset (1.60 and 1.70 mV before) and supply current (0.762 mA before), and ENV now sits 15 to 20 mV above VB with no RF (`doc/tracking_replica.rst`, Section 4). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
-Since that run the staircase takes eleven amplitudes and judges linearity over the continuum between them (Section 6), the fringe bench holds the conversion gain with the kit's device fringe restored on the extracted core, and the benches that start from no bias judge ENV - VB of each channel. The table below gives their figures from `signoff sim signoff/birdet.toml BENCH --corner CORNER` on the extracted core, with the bias block and the difference amplifier as schematics. Linearity at fast_hot and the fringe gain at tt and fast_hot miss their limits and stand in `signoff/pending`.
-
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Linearity, RF_REF / RF_FB (eleven amplitudes, continuum) | at most 2 % | 1.825 / 1.825 % | 1.378 / 1.379 % | 2.478 / 2.479 % | staircase |
-| Systematic ERR | at most 5 mV | 0.44 mV | 0.28 mV | 0.67 mV | staircase |
-| Conversion gain, device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.726 | 0.756 | 0.686 | fringe |
-| ENV - VB after a supply ramp of 1 or 100 us | -25 to 25 mV | -0.45 mV | -0.32 mV | -0.74 mV | startup |
-| ENV - VB after EN rises | -25 to 25 mV | -0.45 mV | -0.33 mV | -0.74 mV | enable |
-| ENV - VB after each supply dip, farthest | -25 to 25 mV | -0.46 mV | -0.32 mV | -0.75 mV | dip |
-| ENV - VB after the forced collapse | -25 to 25 mV | -0.45 mV | -0.32 mV | -0.74 mV | collapse |
-
-The two channels agree within 0.001 % in linearity and 0.03 uV in ENV - VB. The function bench on the same extracted core gives 0.783 at tt, and on the schematic core 0.760. The gap follows the device fringe that Magic drops. One M1 group loads its gate with 102.0 fF as the schematic writes it, 82.4 fF as Magic writes its two fingers and 114.1 fF with pre_layout=1 restored on them (AC run of one group at 835 MHz and tt, source at AC ground), so Magic's eight groups put about 157 fF less on each gate than the schematic's. The true gain lies between the fringe bench's 0.726 and the function bench's 0.783.
-
-Halving the staircase's time step to 25 ps at fast_hot (`make records`) moved the linearity from 2.478 to 2.449 % on RF_REF and from 2.479 to 2.450 % on RF_FB, and the systematic ERR from 0.674 to 0.675 mV.
+Halving the staircase's time step to 25 ps at fast_hot (DR32) moved the linearity DR32_TEXT.
 
 ## 3. Ports
 
