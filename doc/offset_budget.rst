@@ -164,3 +164,32 @@ Two sources exceed their budget and together make up most of the offset. M1 and 
 The coupling capacitors give almost nothing (0.01 mV), because each 2 pF unit has an area mismatch of 0.03 %. Whatever the budget's channel gain term holds beyond the capacitors lies in M1's gate capacitance, which the M1 and M2 run includes.
 
 On the schematic the stretch goal of 2 mV is missed by 0.003 mV at 0.6 V peak (2.003 mV) and met at 0.1 V peak (1.87 mV). The extracted core gives 1.70 and 1.60 mV at 0.6 and 0.1 V peak, so the stretch goal is met where it is judged. Magic writes every finger as its own device, and each finger draws its own length error, so the sixteen fingers of each M1 and M2 average that error where the schematic's eight groups do not. The largest lever on the schematic is M1 and M2. The length draw is per instance whatever its area, so splitting each of M1 and M2 into four times as many instances of a quarter of the width would halve the length part of their share and leave the threshold part. This estimate (not run) puts M1 and M2 near 0.95 mV and the whole circuit near 1.65 mV. A longer channel would also reduce the roll-off, but it adds gate capacitance and lowers the conversion gain. Either change moves the drawn core.
+
+6. The tracking transconductor's terms
+======================================
+
+Each channel's tracking transconductor adds (XF - X0) / R to the replica's tail, so any error in that current moves ENV by n UT times its share of I2. Its input pairs reach ENV as a voltage offset scaled by that share, and the ratio of the sink Mt to its copy Mout, and the resistor, as a gain error of the tracking current. The input offset weighs most at 0.1 V peak, where I2 is smallest, and the copy's ratio at 0.6 V peak, where the tracking current is most of I2. With X0 below X (``doc/tracking_replica.rst``, Section 4) the tracking current is already about 40 % of I2 at 0.1 V peak, so both terms show there. The terms below were found as in Section 4, at tt and 0.1 V peak on the schematic, with 30 samples each, by ``corners/offset_sources.py tracker_pairs tracker_copy --amp 0.1 -j 4`` on the circuits of commit 0a40b23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - Source
+     - Instances
+     - Budget (mV)
+     - Schematic (mV)
+   * - Transconductor input pairs and their mirrors (sense and reference loops)
+     - 20
+     - 0.3
+     - 0.44
+   * - Sink, copy and gain resistor
+     - 12
+     - 0.3 (k matched to 1 %)
+     - 0.66
+   * - Both, root-sum-square
+     - 32
+     - 0.42
+     - 0.79
+
+The whole circuit on the extracted core (run I of the datasheet, 30 samples at tt, the same seeds as before) gives 2.00 and 1.98 mV at 0.1 and 0.6 V peak, against 1.60 and 1.70 mV before the transconductor, so the transconductor adds about 1.2 and 1.0 mV in quadrature there. The copy is the larger term. Mt and Mout are four interleaved 10/1 um units each, which carry about 5 to 60 uA apiece in weak and moderate inversion, where a threshold draw of about 2 mV an instance moves the ratio by several percent. Longer units (L of 4 um with four times the width) would cut that term by about half and add gate capacitance to the reference loop, which would then need its compensation checked again, so the change is left for the next revision of the transconductor. The stretch goal of 2 mV is met by 0.003 mV at 0.1 V peak.
+

@@ -170,4 +170,6 @@ CI takes 41 minutes, over its 30-minute aim. signoff starts the benches in the o
 
 ## 9. Open items
 
-`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Linearity over the continuum exceeds 2 % at fast_hot (2.48 %), and the conversion gain with the kit's device fringe restored is under its floor at tt (0.726) and fast_hot (0.686), both until the envelope-tracking replica current is in the circuits. Magic's extraction drops that fringe, which stands as a tool row. The follower gate capacitance is over its 100 fF aim. The bias block and the difference amplifier are not drawn. Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes 41 minutes against its 30-minute aim (Section 8).
+`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
+
+Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal by only 0.003 mV (`doc/offset_budget.rst`, Section 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes CI_MIN minutes against its 30-minute aim (Section 8). The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
