@@ -225,7 +225,7 @@ The plan was reviewed again before the envelope-tracking replica current was des
      - CI took 41 minutes, over its 30-minute aim, with the model bench starting last.
      - minor
      - The locked rows are reordered longest bench first. The staircase is one eleven-amplitude run, which cost less CPU than eleven short runs (396 against 597 s at tt).
-     - CI run: CI_TIME
+     - Run I took about 62 minutes to the end of ``birdet.toml``, with other runs on the machine, so the 30-minute aim is missed. The extracted core grew from 238 to 400 devices with the transconductors, which roughly doubles every whole-circuit bench (README Section 8).
    * - DR29
      - The follower array's inner tap columns touched M1 of the RF_REF channel only.
      - minor

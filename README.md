@@ -125,51 +125,36 @@ Three faults are planted by `signoff run` as `[[fault]]` entries, each a patch a
 
 | Fault | Slip | Row that must fail | Figure with the fault |
 |---|---|---|---|
-| `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | 28.3 deg at tt |
-| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | fitted pole 2.95 MHz at tt, agreement 18.8 mV |
-| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 19.05 mV at tt and 0.6 V peak |
+| `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | 22.7 to 32.2 deg over the corners |
+| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | fitted pole 2.58 to 3.19 MHz, agreement 13.8 to 30.7 mV |
+| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 24.12 mV at tt and 0.6 V peak |
 
-Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The figures in the table come from `signoff sim ... --corner tt` on patched copies.
+Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The two circuit faults' figures come from the fault phase of run I, where both were caught, and the layout fault's from `signoff sim signoff/core.toml match --corner tt` on a patched copy of the core with both transconductors (run H).
 
 ## 8. CPU time
 
-Each bench run was timed in the same CI run, from each run's deck to its log, with one ngspice thread a run on 8 cores. The whole `.ci/run` took 2462 s of wall time and 246 minutes of CPU time. `signoff run` took 1773 s for the rows of `birdet.toml` and 392 s for its two circuit faults, and 98 s for the rows of `core.toml` and 122 s for its layout fault.
+Each bench run of run I was timed from its deck to the last file that it wrote, with one ngspice thread a run on 8 cores. The machine also carried up to six other ngspice runs of the project during run I (the offset breakdown, the offset at the extremes and two staircase records), so these times are longer than CI alone would give. The `signoff run` of `birdet.toml` took 2876 s for its rows and 813 s for its two circuit faults, and `core.toml` was not reached, because the first configuration failed. On its own, `signoff run signoff/core.toml -j 1` took 711 s (run H).
 
 | Bench | Runs in CI | Wall time per run |
 |---|---|---|
-| model (two simulations at once) | 3, and 3 more for the model fault | 418 to 557 s (287 to 382 s in the fault phase) |
-| offset | 60 (30 samples, 2 amplitudes, tt) | 47 to 121 s |
-| staircase (six amplitudes) | 3 | 583 to 709 s |
-| step | 3 | 576 to 627 s |
-| function | 3 | 407 to 483 s |
-| headroom (schematic channels) | 3 | 216 to 249 s |
-| match (core) | 6, and 6 more for the layout fault | 50 to 108 s |
+| staircase (eleven amplitudes) | 3 | 1761 and 1783 s; slow_cold passed 1800 s, the limit signoff then allowed |
+| step | 3 | 629 to 1558 s |
+| model (two simulations at once) | 3, and 3 more for the model fault | 1162 to 1354 s, 812 s for the fault phase's three |
+| function | 3 | 442 to 593 s |
+| fringe | 3 | 364 to 448 s |
+| loop (two operating points) | 3, and 3 more for the first circuit fault | 148 to 234 s |
+| headroom (schematic channels) | 3 | 142 to 199 s |
+| offset | 60 (30 samples, 2 amplitudes, tt) | 41 to 91 s |
 | dip | 3 | 62 to 76 s |
-| startup | 6 | 31 to 38 s |
-| loop | 3, and 3 more for the first circuit fault | 18 to 35 s |
-| enable | 3 | 14 to 26 s |
-| collapse | 3 | 23 to 29 s |
-| supply | 1 | 18 s |
+| startup | 6 | 30 to 44 s |
+| enable | 3 | 14 to 49 s |
+| collapse | 3 | 21 to 27 s |
+| supply | 1 | 16 s |
 
-The benches changed since that run were timed with `/usr/bin/time` round `signoff sim ... --corner CORNER`, at most two ngspice runs of the project at once on the shared 8 cores. The table gives the CPU time of each at tt. One deck's time varies by about 15 % from run to run (396 and 345 s for the eleven-amplitude staircase at tt), and a run beside seven others in CI takes longer.
-
-| Bench | CPU time at tt | Notes |
-|---|---|---|
-| staircase, eleven amplitudes in one record | 345 s | 397 s at slow_cold and 416 s at fast_hot, 676 s at fast_hot with a 25 ps step |
-| staircase, six amplitudes (before) | 271 s | |
-| staircase as eleven runs of 0.35 us, one an amplitude | 597 s | not kept: each run starts from the operating point, and at 0.6 V peak ENV still moves by about 0.1 mV in its last 50 ns |
-| fringe | 159 s | 171 s at slow_cold and 166 s at fast_hot |
-| function (for comparison) | 169 s | |
-| model | 251 s | its deck helpers now live in `measure/decks.py`, and the agreement is 2.069 mV as before |
-| startup, both ramps | 36 s | |
-| dip | 24 s | |
-| enable | 14 s | |
-| collapse | 12 s | |
-
-CI takes 41 minutes, over its 30-minute aim. signoff starts the benches in the order of the rows, and the model's row comes last in the locked limits, so the model bench starts about 22 minutes in and ends the row phase. Its fault then reruns it at the three corners, which adds six and a half minutes. The model bench uses about 10 CPU minutes a corner, above the 8 minutes planned for it, because its 2 us AM record alone takes about 6 minutes on the extracted core. A larger step than 100 ps does not make it faster, because the circuit's own dynamics then set the step.
+CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `birdet.toml`, and the mended configuration lets the staircase run up to an hour, so a clean CI run is expected near 75 minutes, under the 120-minute limit. The cause is the extracted core, whose device count rose from 238 to 400 with the two transconductors, which roughly doubles every bench of the whole circuit (the function bench from 169 to about 370 CPU seconds at tt), and the eleven-amplitude staircase, whose three runs are now the longest of CI. The locked rows are ordered longest bench first, so the model and staircase start at once. The levers left are fewer extracted devices (M1 and M2 drawn as fewer fingers, the transconductors' split units merged where matching allows) and shorter plateaus in the staircase, which need their settling shown first. None was tried in this change.
 
 ## 9. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
 
-Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal by only 0.003 mV (`doc/offset_budget.rst`, Section 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes CI_MIN minutes against its 30-minute aim (Section 8). The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
+Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal by only 0.003 mV (`doc/offset_budget.rst`, Section 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes about 62 to 75 minutes against its 30-minute aim (Section 8). The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
