@@ -604,15 +604,15 @@ Three faults are planted by ``signoff run`` as ``[[fault]]`` entries, each a pat
    * - Patch in tests/faults/
      - Slip
      - Row that must fail
-     - Figure with the fault (tt)
+     - Figure with the fault
    * - diffamp_miller_on_mirror
      - the difference amplifier's Miller capacitors tied to its mirror's diode node
      - phase_margin_diff
-     - 28.3 deg
+     - 22.7 to 32.2 deg over the corners, run I
    * - diffamp_feedback_cap
      - the feedback capacitor across R2 entered 180 um wide in place of 18 um
      - model_diff_pole
-     - 2.95 MHz (agreement 18.8 mV), run F; 2.63 to 3.19 MHz over the corners in run A
+     - 2.58 to 3.19 MHz over the corners (agreement 13.8 to 30.7 mV), run I
    * - gate_route_detour
      - the RF_REF follower gate routed round the core on Metal1, which LVS cannot see
      - core_match
