@@ -115,6 +115,8 @@ Figures that need more than `.meas` come from `measure/`: the staircase plateaus
 
 Each channel's linearity is taken over the continuum, not at the staircase's points. The plateau levels are joined by a PCHIP interpolant (scipy's `PchipInterpolator`), which keeps a monotone curve monotone, and the least-squares line is fitted to it at 1 mV steps. The figure is the largest deviation from that line, divided by the slope and referred to the 0.5 V span. It is refused unless the staircase holds at least eleven equal steps from 0.1 to 0.6 V peak. On the weak-inversion law of the peak detector (n UT = 35 mV) eleven points give the continuum within 0.011 %, while six read 0.05 % low.
 
+The enable bench starts with EN low, where the disabled core and difference amplifier float, so its operating point converges only by ngspice's transient fallback. That leaves the start-up latch armed (ENB holds RUN at VSS) but the servo, hold and ENV nodes at whatever levels the fallback reached, unequal between the channels (ENV_REF 0.91 V and ENV_FB 0 V at tt). The standby current and the restart are both taken from the transient that follows, not from the operating point, and both channels settle to VB + 15 to 20 mV after EN rises.
+
 The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The startup, enable, collapse and dip benches also print ENV_REF - VB and ENV_FB - VB, signed, as means over the last microsecond of the record or, for the dips, of the time before the next dip, and the dip bench gives the dip farthest from VB as its figure. No bench that starts from no bias presets a node. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
 
 An envelope's gain, delay and depth come from the complex amplitude of its tone at the AM rate over whole envelope periods (`measure/am.py`), and an inverted response gives a negative gain, which the model bench refuses as swapped channels. The model fit (`measure/fit.py`) takes each plateau's mean over its last quarter, and each transition's delay as the first moment of the normalised input less the normalised output, which for a linear path is the sum of its time constants.
