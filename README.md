@@ -139,7 +139,7 @@ Each bench run of run I was timed from its deck to the last file that it wrote, 
 
 | Bench | Runs in CI | Wall time per run |
 |---|---|---|
-| staircase (eleven amplitudes) | 3 | 1761 and 1783 s; slow_cold passed 1800 s, the limit signoff then allowed |
+| staircase (eleven amplitudes) | 3 | 1761 and 1783 s; slow_cold passed 1800 s, the limit that signoff then allowed |
 | step | 3 | 629 to 1558 s |
 | model (two simulations at once) | 3, and 3 more for the model fault | 1162 to 1354 s, 812 s for the fault phase's three |
 | function | 3 | 442 to 593 s |
@@ -153,7 +153,7 @@ Each bench run of run I was timed from its deck to the last file that it wrote, 
 | collapse | 3 | 21 to 27 s |
 | supply | 1 | 16 s |
 
-CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `birdet.toml`, and the mended configuration lets the staircase run up to an hour, so a clean CI run is expected near 75 minutes, under the 120-minute limit. The cause is the extracted core, whose device count rose from 238 to 400 with the two transconductors, which roughly doubles every bench of the whole circuit (the function bench from 169 to about 370 CPU seconds at tt), and the eleven-amplitude staircase, whose three runs are now the longest of CI. The locked rows are ordered longest bench first, so the model and staircase start at once. The levers left are fewer extracted devices (M1 and M2 drawn as fewer fingers, the transconductors' split units merged where matching allows) and shorter plateaus in the staircase, which need their settling shown first. None was tried in this change.
+CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `birdet.toml`, and the mended configuration lets a staircase run take up to 80 minutes, because slow_cold needed more than 30 under that load. A clean CI run is therefore expected near 75 to 85 minutes, under the 120-minute limit. The cause is the extracted core, whose device count rose from 238 to 400 with the two transconductors, which roughly doubles every bench of the whole circuit (the function bench from 169 to about 370 CPU seconds at tt), and the eleven-amplitude staircase, whose three runs are now the longest of CI. The locked rows are ordered longest bench first, so the model and staircase start at once. The levers left are fewer extracted devices (M1 and M2 drawn as fewer fingers, the transconductors' split units merged where matching allows) and shorter plateaus in the staircase, which need their settling shown first. None was tried in this change.
 
 ## 9. Open items
 
