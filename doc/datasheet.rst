@@ -113,9 +113,9 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - Source
    * - ERR offset before trim, sigma
      - equal inputs, 0.1 / 0.6 V peak
-     - OC_MIN
+     - 1.87 / 1.87
      - 2.00 / 1.98
-     - OC_MAX
+     - 2.13 / 2.11
      - mV
      - CI (I), records (B)
    * - Systematic ERR
