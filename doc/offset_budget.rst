@@ -83,7 +83,7 @@ The same 30 samples were run on the extracted core, with the bias block and the 
 
 On the extracted core the stretch goal is met at every corner and both amplitudes. The sigma is 0.26 to 0.34 mV lower than the schematic's at each corner and amplitude, and the mean 0.19 to 0.36 mV higher.
 
-After the tracking transconductor was added, the same 30 samples were run again on the extracted core at slow_cold and fast_hot (``make offset-corners``, extracted part, run B of the datasheet) and at tt by the whole ``.ci/run`` on commit 008342a (run I). Every corner holds the 4 mV limit. The stretch goal of 2 mV is missed at fast_hot, by 0.13 mV, and the mean offset doubles against the earlier design, because X0 lies below X and the transconductor's copy error then scales with a standing current (``doc/tracking_replica.rst``, Section 4).
+After the tracking transconductor was added, the same 30 samples were run again on the extracted core at slow_cold and fast_hot (``make offset-corners``, extracted part, run B of the datasheet) and at tt by the whole ``.ci/run`` on commit 008342a (run I). Every corner holds the 4 mV limit. The stretch goal of 2 mV is missed at fast_hot, by 0.13 mV. The mean offset of the 30 samples is about twice that of the earlier design at every corner, while the systematic ERR of the staircase without mismatch stays at 0.37 mV at tt; the cause of that difference was not traced.
 
 .. list-table::
    :header-rows: 1
