@@ -32,7 +32,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.00 / 1.98 mV | tt only | tt only | offset |
+| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.00 / 1.98 mV | 1.87 / 1.87 mV (record) | 2.13 / 2.11 mV (record) | offset |
 | Systematic ERR | at most 5 mV | 0.37 mV | SC_SYS mV | 0.60 mV | staircase |
 | Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.53 % | SC_LIN % | 1.13 % | staircase |
 | Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.889 | 0.904 | 0.864 | function |
@@ -44,7 +44,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 | Supply current | at most 2.1 mA | 1.31 mA | | | function |
 | Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.75 mV | 2.86 mV | 3.07 mV | model |
 
-Every row of the specification is met, and the offset meets the stretch goal by 0.003 mV. The tracking transconductor took the linearity over the continuum from 1.83 % at tt and 2.48 % at fast_hot to 0.53 and 1.13 %, and raised the conversion gain by about 13 %, so the gain stays inside its window with the kit's device fringe restored (0.726 at tt before, 0.829 now). The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The tracking current also costs offset (1.60 and 1.70 mV before) and supply current (0.762 mA before), and ENV now sits 15 to 20 mV above VB with no RF (`doc/tracking_replica.rst`, Section 4). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+Every row of the specification is met. The offset meets the stretch goal by 0.003 mV at tt, where CI judges it, and misses it by 0.13 mV at fast_hot in the record outside CI (`make offset-corners`, `doc/offset_budget.rst`). The tracking transconductor took the linearity over the continuum from 1.83 % at tt and 2.48 % at fast_hot to 0.53 and 1.13 %, and raised the conversion gain by about 13 %, so the gain stays inside its window with the kit's device fringe restored (0.726 at tt before, 0.829 now). The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The tracking current also costs offset (1.60 and 1.70 mV before) and supply current (0.762 mA before), and ENV now sits 15 to 20 mV above VB with no RF (`doc/tracking_replica.rst`, Section 4). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
 Halving the staircase's time step to 25 ps at fast_hot (DR32) moved the linearity DR32_TEXT.
 
