@@ -159,4 +159,4 @@ CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `b
 
 `signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
 
-Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal by only 0.003 mV (`doc/offset_budget.rst`, Section 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes about 62 to 75 minutes against its 30-minute aim (Section 8). The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
+Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal at tt by only 0.003 mV and misses it at fast_hot by 0.13 mV (`doc/offset_budget.rst`, Sections 3 and 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes about 62 to 75 minutes against its 30-minute aim (Section 8). The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
