@@ -215,7 +215,7 @@ The plan was reviewed again before the envelope-tracking replica current was des
      - The correction adds offset: the transconductor's input offset and any mismatch of its current copy reach ENV.
      - minor
      - Input pairs sized as the servo's, the sink and its copy interleaved, the gain resistor in four units. The terms are in ``doc/offset_budget.rst``, Section 6.
-     - CI run, offset bench at tt: 2.00 and 1.98 mV sigma at 0.1 and 0.6 V peak, against 1.60 and 1.70 mV before.
+     - CI run, offset bench at tt: 2.00 and 1.98 mV sigma at 0.1 and 0.6 V peak, against 1.60 and 1.70 mV before. ``make offset-corners`` on the extracted core: 1.87 and 1.87 mV at slow_cold, 2.13 and 2.11 mV at fast_hot. By source on the schematic at tt and 0.1 V peak: input pairs 0.44 mV, sink and copy 0.66 mV.
    * - DR27
      - A 1/T tracking gain centred low leaves the hot corner short.
      - minor
