@@ -86,7 +86,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 
 Both first make a virtual environment in `.venv` with the packages of `requirements.txt`. CI runs `bash .ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In the CI run on commit 86fb542 `signoff/birdet.toml` gave SIGNOFF PASS, and `signoff/core.toml` SIGNOFF OPEN on its own rows of follower gate capacitance. The linearity and fringe rows added since miss at some corners and stand in `signoff/pending`, so `signoff/birdet.toml` can give SIGNOFF OPEN at best until the circuits change. No whole `signoff run` has been made since those rows were added.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In run I (commit 008342a) `signoff/birdet.toml` gave SIGNOFF FAIL on two errors of its configuration, both mended since, with every row that ran met and both circuit faults caught. `signoff/core.toml` gave SIGNOFF OPEN on its own rows of follower gate capacitance (run H). A whole `.ci/run` on the mended commit was not run in this change.The linearity and fringe rows added since miss at some corners and stand in `signoff/pending`, so `signoff/birdet.toml` can give SIGNOFF OPEN at best until the circuits change. No whole `signoff run` has been made since those rows were added.
 
 Birdet has no clocked logic (EN is a static enable), so it has no logic testbench, no OpenROAD flow and no logic fault.
 
