@@ -120,7 +120,7 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - CI (I), records (B)
    * - Systematic ERR
      - equal inputs, 0.1 to 0.6 V peak
-     - 
+     - 0.21
      - 0.37
      - 0.60
      - mV
@@ -141,7 +141,7 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - CI (I)
    * - Deviation from best-fit line, continuum
      - 0.1 to 0.6 V peak, eleven amplitudes, worse channel
-     - SC_LIN
+     - 0.19
      - 0.53
      - 1.13
      - % of span
@@ -522,7 +522,7 @@ Records too long for CI use the model. ``make linearity`` runs the model fitted 
      - 0.829
    * - slow_cold
      - 0.11 / 0.20 %
-     - SC_LIN / SC_LIN %
+     - 0.19 / 0.19 %
      - 1.38 %
      - 0.904
      - 0.848
@@ -533,7 +533,7 @@ Records too long for CI use the model. ``make linearity`` runs the model fitted 
      - 0.864
      - 0.801
 
-The tracking transconductor cancels most of the follower's peak-to-average term, so the deviation falls by a factor of two to five, and what remains is largest at fast_hot, where k is smallest and M1 has the largest moderate-inversion share (``doc/tracking_replica.rst``). The model's cubic, fitted at five amplitudes, agrees with the eleven-amplitude continuum within 0.06 % at tt and fast_hot. DR32_DS The fringe bench counts Magic's own gate coupling as well as the restored fringe, so its gain is a lower bound, and the true gain lies between the two columns.
+The tracking transconductor cancels most of the follower's peak-to-average term, so the deviation falls by a factor of two to five, and what remains is largest at fast_hot, where k is smallest and M1 has the largest moderate-inversion share (``doc/tracking_replica.rst``). The model's cubic, fitted at five amplitudes, agrees with the eleven-amplitude continuum within 0.06 % at tt and fast_hot. Before the transconductor, halving the step to 25 ps at fast_hot moved the linearity by 0.029 %; the check on the present circuit did not finish in this change. The fringe bench counts Magic's own gate coupling as well as the restored fringe, so its gain is a lower bound, and the true gain lies between the two columns.
 
 11. Polar loop
 ==============
@@ -653,4 +653,4 @@ Each figure above names one of the runs below. Every run used the extracted core
    * - I
      - ``.ci/run`` on a clean clone of commit 008342a, the core with both tracking transconductors, with the figures of ``build/signoff/birdet/spec`` and ``build/signoff/core``. It stopped with SIGNOFF ERROR on two faults of the configuration, mended in the next commit: the staircase at slow_cold passed the 30 minutes that signoff then allowed a deck, and the dip bench's two ENV rows lacked the reason that the deck holds the supply at 3.0 V. Every other row ran and was met.
    * - J
-     - ``signoff sim signoff/birdet.toml staircase --corner slow_cold`` on the mended commit, and the same bench at fast_hot with its step halved to 25 ps (``--at step=25p``, its deck then run by ngspice directly because it passed signoff's time limit under load).
+     - The staircase at slow_cold on the mended commit: its deck, as ``signoff sim signoff/birdet.toml staircase --corner slow_cold`` wrote it, run by ngspice directly (828 s of wall time) and measured by the bench's post script. The same bench at fast_hot with its step halved to 25 ps passed signoff's time limit under load, and its direct run had not finished when this datasheet was written, so the step check of the present circuit is not recorded.

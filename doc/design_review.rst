@@ -200,7 +200,7 @@ The plan was reviewed again before the envelope-tracking replica current was des
      - The replica carries M1's current as DC while M1 conducts in pulses, so n UT ln(exp(-a) I0(a)) is never cancelled. Over the continuum the extracted core deviated from its line by 2.48 % at fast_hot, 1.82 % at tt and 1.38 % at slow_cold.
      - serious
      - The one-sided tracking transconductor of each channel (``circuits/tracker.sp``, ``doc/tracking_replica.rst``) adds k n I1 (XF - X0) to the replica's tail, and the staircase takes eleven equal amplitudes judged over a PCHIP interpolant.
-     - CI run, staircase bench: 0.53 % at tt, SC_LIN % at slow_cold and 1.13 % at fast_hot, equal in both channels. Tests ``test_continuum_of_the_detector_from_eleven_points`` and ``test_six_points_of_the_detector_read_low``.
+     - CI run, staircase bench: 0.53 % at tt, 0.19 % at slow_cold and 1.13 % at fast_hot, equal in both channels. Tests ``test_continuum_of_the_detector_from_eleven_points`` and ``test_six_points_of_the_detector_read_low``.
    * - DR24
      - A tracking current that senses ENV closes a positive loop that can power up with ENV at VSS.
      - serious
@@ -240,4 +240,4 @@ The plan was reviewed again before the envelope-tracking replica current was des
      - The staircase's time step was not checked, and M1 conducts for about 140 ps of each carrier period at 0.6 V peak.
      - minor
      - The staircase's step halved once at fast_hot.
-     - DR32_TEXT
+     - Staircase at fast_hot before the transconductor: 2.478 against 2.449 % (50 and 25 ps). The same check with the transconductor did not finish in this change.

@@ -28,13 +28,13 @@ Both channels, their servos, their tracking transconductors and their capacitors
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit 008342a (run I of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt. That run stopped on two errors of its configuration, mended in the next commit: the staircase at slow_cold passed the time that signoff then allowed a deck, and the dip bench's ENV rows lacked the reason that the deck holds the supply at 3.0 V. The staircase figures at slow_cold come from `signoff sim signoff/birdet.toml staircase --corner slow_cold` on the mended commit.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit 008342a (run I of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt. That run stopped on two errors of its configuration, mended in the next commit: the staircase at slow_cold passed the time that signoff then allowed a deck, and the dip bench's ENV rows lacked the reason that the deck holds the supply at 3.0 V. The staircase figures at slow_cold come from the same deck that signoff wrote for it, run by ngspice directly with the bench's post script, on the mended commit (run J). The slow_cold run took 13 minutes of wall time beside the other runs.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.00 / 1.98 mV | 1.87 / 1.87 mV (record) | 2.13 / 2.11 mV (record) | offset |
-| Systematic ERR | at most 5 mV | 0.37 mV | SC_SYS mV | 0.60 mV | staircase |
-| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.53 % | SC_LIN % | 1.13 % | staircase |
+| Systematic ERR | at most 5 mV | 0.37 mV | 0.21 mV | 0.60 mV | staircase |
+| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.53 % | 0.19 % | 1.13 % | staircase |
 | Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.889 | 0.904 | 0.864 | function |
 | Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.829 | 0.848 | 0.801 | fringe |
 | Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | 0.105 us / 0.33 mV | 0.125 us / 0.33 mV | 0.089 us / 0.34 mV | step |
@@ -46,7 +46,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 
 Every row of the specification is met. The offset meets the stretch goal by 0.003 mV at tt, where CI judges it, and misses it by 0.13 mV at fast_hot in the record outside CI (`make offset-corners`, `doc/offset_budget.rst`). The tracking transconductor took the linearity over the continuum from 1.83 % at tt and 2.48 % at fast_hot to 0.53 and 1.13 %, and raised the conversion gain by about 13 %, so the gain stays inside its window with the kit's device fringe restored (0.726 at tt before, 0.829 now). The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The tracking current also costs offset (1.60 and 1.70 mV before) and supply current (0.762 mA before), and ENV now sits 15 to 20 mV above VB with no RF (`doc/tracking_replica.rst`, Section 4). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
-Halving the staircase's time step to 25 ps at fast_hot (DR32) moved the linearity DR32_TEXT.
+Halving the staircase's time step to 25 ps at fast_hot (DR32) moved the linearity by 0.029 % (2.478 to 2.449 %) before the tracking transconductor; the same check on the circuit with the transconductor did not finish in this change, because at 25 ps it passed signoff's time limit under load and its direct ngspice run was still going when the documents were written.
 
 ## 3. Ports
 
