@@ -651,6 +651,6 @@ Each figure above names one of the runs below. Every run used the extracted core
    * - H
      - The core with both tracking transconductors: ``signoff run signoff/core.toml -j 1`` (SIGNOFF OPEN on the two gate wiring rows, 711 s, the fault caught at every corner), ``signoff sim signoff/core.toml match --corner tt`` on a copy of the project with the layout fault's patch applied, and ``signoff sim signoff/birdet.toml function --corner tt`` and ``staircase --corner tt`` (gain 0.889 and 1.31 mA, linearity 0.53 % in each channel and 0.37 mV systematic, in 6.1 and 11.1 CPU minutes).
    * - I
-     - ``.ci/run`` on a clean clone of commit 008342a, the core with both tracking transconductors, with the figures of ``build/signoff/birdet/spec`` and ``build/signoff/core``. It stopped with SIGNOFF ERROR on two faults of the configuration, mended in the next commit: the staircase at slow_cold passed the 30 minutes that signoff then allowed a deck, and the dip bench's two ENV rows lacked the reason that the deck holds the supply at 3.0 V. Every other row ran and was met.
+     - ``.ci/run`` on a clean clone of commit 008342a, the core with both tracking transconductors, with the figures of ``build/signoff/birdet/spec`` (``core.toml`` was not reached). It stopped with SIGNOFF ERROR on two faults of the configuration, mended in the next commit: the staircase at slow_cold passed the 30 minutes that signoff then allowed a deck, and the dip bench's two ENV rows lacked the reason that the deck holds the supply at 3.0 V. Every other row ran and was met.
    * - J
      - The staircase at slow_cold on the mended commit: its deck, as ``signoff sim signoff/birdet.toml staircase --corner slow_cold`` wrote it, run by ngspice directly (828 s of wall time) and measured by the bench's post script. The same bench at fast_hot with its step halved to 25 ps passed signoff's time limit under load, and its direct run had not finished when this datasheet was written, so the step check of the present circuit is not recorded.
