@@ -19,8 +19,12 @@ xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 .control
 save v(xdut.xopen.xbias.kres) v(xdut.xopen.vb) i(vrcopy) v(err) v(env_ref) v(env_fb)
++ v(xdut.xopen.x_ref) v(xdut.xopen.x_fb) v(xdut.xopen.vbs)
 tran 10n 116u 0 50n
 let iref = v(xdut.xopen.xbias.kres) * abs(i(vrcopy)) / 40m
 let vb = v(xdut.xopen.vb)
-write startup.raw iref vb v(err) v(env_ref) v(env_fb)
+let x_ref = v(xdut.xopen.x_ref)
+let x_fb = v(xdut.xopen.x_fb)
+let x0 = v(xdut.xopen.vbs)
+write startup.raw iref vb v(err) v(env_ref) v(env_fb) x_ref x_fb x0
 .endc

@@ -104,15 +104,15 @@ xvc2    VB   VBPC VS2 VDD  sg13_hv_pmos w=10u  l=1u
 xvc3    VB   VBPC VS3 VDD  sg13_hv_pmos w=10u  l=1u
 xvc4    VB   VBPC VS4 VDD  sg13_hv_pmos w=10u  l=1u
 xvc5    VB   VBPC VS5 VDD  sg13_hv_pmos w=10u  l=1u
-xvm1    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2    ; copy of M1, group for group
-xvm2    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xvm3    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xvm4    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xvm5    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xvm6    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xvm7    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xvm8    VB   VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
-xrv1    VBS  VR1  VSS      rppd w=2u l=30u              ; seven units, 28 kohm
+xvm1    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2    ; copy of M1, group for group
+xvm2    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm3    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm4    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm5    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm6    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm7    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xvm8    VB   VB   VR0 VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xrv1    VR0  VR1  VSS      rppd w=2u l=30u              ; seven units, 28 kohm
 xrv2    VR1  VR2  VSS      rppd w=2u l=30u
 xrv3    VR2  VR3  VSS      rppd w=2u l=30u
 xrv4    VR3  VR4  VSS      rppd w=2u l=30u
@@ -123,6 +123,17 @@ xcv1    VB   VSS           cap_cmim w=41u l=41u         ; four 2.5 pF units, 10 
 xcv2    VB   VSS           cap_cmim w=41u l=41u
 xcv3    VB   VSS           cap_cmim w=41u l=41u
 xcv4    VB   VSS           cap_cmim w=41u l=41u
+
+* ---- X0 generator
+* VR0 is no copy of X: the diode-connected units above see 0.7 V where M1
+* sees 2.6 V, and the HV threshold falls with drain voltage at L = 0.5u.
+* Two M1 groups with their drains at VDD follow VB as M1 does, and a
+* cascoded tail at M1's density (3.125 uA a group) sinks their source.
+xxm1    VDD  VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2    ; two of M1's eight groups
+xxm2    VDD  VB   VBS VSS  sg13_hv_nmos w=100u l=0.5u ng=2
+xxc     VBS  VBNC XT  VSS  sg13_hv_nmos w=12.5u l=1u    ; 1.25 tail units, 6.25 uA
+xxt     XT   VBN  VSS VSS  sg13_hv_nmos w=12.5u l=4u
+xcbs    VBS  VSS           cap_cmim w=26u l=26u         ; 1 pF holds X0 against the tracker pairs' kickback
 
 * ---- line decoupling
 xcbn    VBN  VSS           cap_cmim w=26u l=26u         ; 1 pF
@@ -153,6 +164,8 @@ cw_vbp   VBP  VSS  15f
 cw_vbpc  VBPC VSS  15f
 cw_vb    VB   VSS  20f
 cw_vbs   VBS  VSS  5f
+cw_vr0   VR0  VSS  5f
+cw_xt    XT   VSS  2f
 cw_vp    VP   VSS  8f
 cw_vpc   VPC  VSS  5f
 cw_vnc   VNC  VSS  5f

@@ -14,6 +14,7 @@ ERR_BAND = 5e-3
 
 CHANNELS = ("ref", "fb")
 TRACES = ["iref", "vb", "err", "env_ref", "env_fb"]
+HOLD_TRACES = ["x_ref", "x_fb", "x0"]
 
 
 def analyse(traces, crossing, ramp_end, window=1e-6):
@@ -44,12 +45,23 @@ def envelopes(traces, stop, window=1e-6):
     return figures
 
 
+def hold_nodes(traces, stop, window=1e-6):
+    """X - X0 of each channel in mV, signed, as its mean over the `window` before `stop`."""
+    t = traces["scale"]
+    figures = {}
+    for channel in CHANNELS:
+        offset = windows.mean(t, traces[f"x_{channel}"] - traces["x0"], stop - window, stop)
+        figures[f"x_{channel}_x0_mv"] = offset * 1e3
+    return figures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="measure.startup")
     parser.add_argument("raw")
     parser.add_argument("--start-us", type=float, required=True, help="instant the supply ramp or EN edge begins")
     parser.add_argument("--ramp-us", type=float, default=0.0, help="supply ramp from 0 to --vdd; 0 for an EN edge")
     parser.add_argument("--vdd", type=float, help="supply at the end of the ramp")
+    parser.add_argument("--hold", action="store_true", help="the record holds X of each channel and X0")
     arguments = parser.parse_args(argv)
     start, ramp = arguments.start_us * 1e-6, arguments.ramp_us * 1e-6
     if ramp > 0:
@@ -58,8 +70,11 @@ def main(argv):
         crossing = dynamics.supply_crossing(start, ramp, arguments.vdd)
     else:
         crossing = start
-    traces = raw.load(arguments.raw, TRACES)
-    return {**analyse(traces, crossing, start + ramp), **envelopes(traces, traces["scale"][-1])}
+    traces = raw.load(arguments.raw, TRACES + (HOLD_TRACES if arguments.hold else []))
+    figures = {**analyse(traces, crossing, start + ramp), **envelopes(traces, traces["scale"][-1])}
+    if arguments.hold:
+        figures.update(hold_nodes(traces, traces["scale"][-1]))
+    return figures
 
 
 if __name__ == "__main__":
