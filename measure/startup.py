@@ -49,6 +49,9 @@ def hold_nodes(traces, stop, window=1e-6):
     """X - X0 of each channel in mV, signed, as its mean over the `window` before `stop`."""
     t = traces["scale"]
     figures = {}
+    for name in HOLD_TRACES:
+        if name not in traces:
+            raise MeasureError(f"the record holds no {name} trace")
     for channel in CHANNELS:
         offset = windows.mean(t, traces[f"x_{channel}"] - traces["x0"], stop - window, stop)
         figures[f"x_{channel}_x0_mv"] = offset * 1e3

@@ -176,3 +176,53 @@ def test_startup_post_script_needs_both_envelopes(tmp_path):
         else:
             assert "no trace env_fb" in done.stderr
             assert "env_ref_mv" not in printed
+
+
+# ---- X against X0 after the start
+
+def with_hold_nodes(traces, ref_mv, fb_mv, x0=0.75):
+    traces["x0"] = np.full_like(traces["scale"], x0)
+    traces["x_ref"] = traces["x0"] + ref_mv * 1e-3
+    traces["x_fb"] = traces["x0"] + fb_mv * 1e-3
+    return traces
+
+
+@pytest.mark.parametrize("ref_mv, fb_mv", [(1.5, -0.5), (-0.5, 1.5)])
+def test_hold_nodes_known_in_both_orders(ref_mv, fb_mv):
+    traces = with_hold_nodes(bias_start(1e-6, 1e-6), ref_mv, fb_mv)
+    figures = startup.hold_nodes(traces, traces["scale"][-1])
+    assert figures == {"x_ref_x0_mv": pytest.approx(ref_mv, rel=1e-6), "x_fb_x0_mv": pytest.approx(fb_mv, rel=1e-6)}
+
+
+def test_x0_below_x_reads_positive():
+    # the first build's X0 sat 31 mV below X, which must read +31 mV and not -31
+    traces = with_hold_nodes(bias_start(1e-6, 1e-6), 31.0, 31.0)
+    assert startup.hold_nodes(traces, traces["scale"][-1])["x_ref_x0_mv"] == pytest.approx(31.0, rel=1e-6)
+
+
+def test_hold_node_missing_fails():
+    traces = with_hold_nodes(bias_start(1e-6, 1e-6), 0.0, 0.0)
+    del traces["x0"]
+    with pytest.raises(MeasureError, match="no x0"):
+        startup.hold_nodes(traces, traces["scale"][-1])
+
+
+def test_startup_post_script_with_hold_needs_x0(tmp_path):
+    traces = with_hold_nodes(with_envelopes(bias_start(1e-6, 1e-6), 1.0, 1.0), 2.0, -1.0)
+    traces["err"] = np.full_like(traces["scale"], 1.5)
+    for names, passes in [(startup.TRACES + startup.HOLD_TRACES, True), (startup.TRACES + ["x_ref", "x_fb"], False)]:
+        writer = RawWrite(plot_name="Transient Analysis")
+        writer.add_trace(Trace("time", traces["scale"]))
+        for name in names:
+            writer.add_trace(Trace(name, traces[name]))
+        path = tmp_path / f"startup_hold_{len(names)}.raw"
+        writer.save(str(path))
+        done = subprocess.run([sys.executable, "-m", "measure.startup", str(path), "--start-us", "0", "--hold"],
+                              capture_output=True, text=True)
+        assert (done.returncode == 0) == passes, done.stderr
+        printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+        if passes:
+            assert float(printed["x_ref_x0_mv"]) == pytest.approx(2.0, rel=1e-4)
+            assert float(printed["x_fb_x0_mv"]) == pytest.approx(-1.0, rel=1e-4)
+        else:
+            assert "no trace x0" in done.stderr
