@@ -34,6 +34,10 @@ save v(amp_ref) v(amp_fb) v(xref.xopen.xfollower.gate) v(vb)
 + @n.xfb.xopen.xservo.xtp.nsg13_hv_pmos[vds] @n.xfb.xopen.xservo.xtp.nsg13_hv_pmos[vdss]
 + @n.xfb.xopen.xservo.xtpc.nsg13_hv_pmos[vds] @n.xfb.xopen.xservo.xtpc.nsg13_hv_pmos[vdss]
 + @n.xdiff.xmt1.nsg13_hv_nmos[vds] @n.xdiff.xmt1.nsg13_hv_nmos[vdss]
++ @n.xref.xopen.xtracker.xmo1.nsg13_hv_nmos[ids] @n.xref.xopen.xtracker.xmo2.nsg13_hv_nmos[ids]
++ @n.xref.xopen.xtracker.xmo3.nsg13_hv_nmos[ids] @n.xref.xopen.xtracker.xmo4.nsg13_hv_nmos[ids]
++ @n.xfb.xopen.xtracker.xmo1.nsg13_hv_nmos[ids] @n.xfb.xopen.xtracker.xmo2.nsg13_hv_nmos[ids]
++ @n.xfb.xopen.xtracker.xmo3.nsg13_hv_nmos[ids] @n.xfb.xopen.xtracker.xmo4.nsg13_hv_nmos[ids]
 tran 50p 0.8u
 
 * every tail's Vds - Vdsat
@@ -55,6 +59,15 @@ write headroom.raw v(amp_ref) v(amp_fb)
 + margin_ref_servo_tp margin_ref_servo_tpc margin_fb_follower_tn1 margin_fb_follower_tc1
 + margin_fb_replica_tn1 margin_fb_replica_tc1 margin_fb_servo_tp margin_fb_servo_tpc
 + margin_diff_tail
+
+* tracking current into Y with no RF, from the operating point at t = 0,
+* where both RF sources are still at zero
+let standing_ref = (@n.xref.xopen.xtracker.xmo1.nsg13_hv_nmos[ids] + @n.xref.xopen.xtracker.xmo2.nsg13_hv_nmos[ids]
++ + @n.xref.xopen.xtracker.xmo3.nsg13_hv_nmos[ids] + @n.xref.xopen.xtracker.xmo4.nsg13_hv_nmos[ids]) * 1e6
+let standing_fb = (@n.xfb.xopen.xtracker.xmo1.nsg13_hv_nmos[ids] + @n.xfb.xopen.xtracker.xmo2.nsg13_hv_nmos[ids]
++ + @n.xfb.xopen.xtracker.xmo3.nsg13_hv_nmos[ids] + @n.xfb.xopen.xtracker.xmo4.nsg13_hv_nmos[ids]) * 1e6
+meas tran standing_ref_ua find standing_ref at=0
+meas tran standing_fb_ua find standing_fb at=0
 
 * mean shift of the RF_REF follower gate from VB, 200 ns after the step
 let gate_shift = (v(xref.xopen.xfollower.gate) - v(vb)) * 1000
