@@ -12,6 +12,8 @@ OSDI    := build/model/birdet.osdi
 FITS    := $(foreach corner,tt slow_cold fast_hot,build/model/fit/spec/model/$(corner)/model_fitted.sp)
 FIT     ?= build/model/fit/spec/model/tt/model_fitted.sp
 PYTHON_EXE ?= /opt/eda/bin/python3
+BIRDET_JOBS ?= 6
+CORE_JOBS   ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CROSSED := ss_hot_3v0,ff_hot_3v0,ff_cold_3v6,ss_cold_rc_bcs,ff_hot_rc_wcs,sf_cold_3v0,fs_cold_3v0,sf_hot_3v6,fs_hot_3v6
 HOT     := ss_hot_3v0,ff_hot_3v0,ff_hot_rc_wcs,sf_hot_3v6,fs_hot_3v6
@@ -61,11 +63,26 @@ test: pytest layout signoff
 pytest: setup
 	$(PYTHON) -m pytest -q
 
+# Both configurations run at once, each with its own share of the cores
+# and its own log, and the target fails if either fails.
 signoff: setup layout model
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cores=$(CORE_JOBS); [ $$name = birdet ] && cores=$(BIRDET_JOBS); \
+		echo "== signoff run $$config -j $$cores (log build/signoff/$$name.log)"; \
+		signoff run $$config -j $$cores > build/signoff/$$name.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/signoff/$$name.log; \
+	done; \
+	exit $$status
 
 # ---- model records outside CI: fit at each corner, linearity, polar loop
 fit: $(FITS)
