@@ -16,9 +16,10 @@ xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 .control
 save v(err) v(vcm)
 * The inputs are equal, so both channels see the same time steps and the
-* offset does not depend on the step size. In two samples at tt and 0.6 V
-* peak ERR stayed within 0.02 mV of its 0.6 us value from 0.2 us on.
-tran 100p 0.3u
+* offset does not depend on the step size. In two samples at tt and both
+* amplitudes the mean over 0.15 to 0.25 us was within 0.016 mV of the mean
+* over 0.5 to 0.6 us. Presetting X and ENV did not settle ERR sooner.
+tran 100p 0.25u
 let offset = (v(err) - v(vcm)) * 1000
-meas tran err_mv avg offset from=0.2u to=0.3u
+meas tran err_mv avg offset from=0.15u to=0.25u
 .endc
