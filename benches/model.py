@@ -20,6 +20,8 @@ CARRIER = 835e6
 SOURCE = 50.0
 SQUARE_POLE = 100e6
 AM_RATE = 1e6
+# comparison start: at tt the agreement from 0.2 us equals that from 1 us within 0.002 mV
+AM_SETTLED = 0.4e-6
 KIT_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CHAR_TRACES = ["v(amp_ref)", "v(amp_fb)", "v(rfs_ref)", "v(rfs_fb)", "v(rf_ref)", "v(rf_fb)",
                "v(env_ref)", "v(env_fb)", "v(err)", "v(vcm)", "i(vsup)"]
@@ -94,7 +96,7 @@ def run(work, header, netlist, osdi, step, vdd):
     t = measured["scale"]
     err = measured["v(err)"] - measured["v(vcm)"]
     err_model = np.interp(t, modelled["scale"], modelled["v(err)"] - modelled["v(vcm)"])
-    settled = 1 / AM_RATE
+    settled = AM_SETTLED
     tracked = am.track(t, measured["v(amp_ref)"], err, AM_RATE, settled)
     if tracked["gain"] <= 0:
         raise MeasureError(f"the transistors' ERR falls as RF_REF rises (AM gain {tracked['gain']:.3g}), so the channels are swapped")

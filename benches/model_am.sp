@@ -3,7 +3,7 @@
 * model_am.sp  tracked envelope for the model's agreement
 * ---------------------------------------------------------------------------
 * Run by benches/model.py with -D tstep=STEP, on the transistors and on the
-* fitted model.
+* fitted model. The agreement is taken over the one AM period after 0.4 us.
 .include fixture.sp
 .include ../circuits/birdet.sp
 
@@ -16,6 +16,6 @@ xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 .control
 save v(amp_ref) v(env_ref) v(env_fb) v(err) v(vcm)
-tran $tstep 2u
+tran $tstep 1.4u
 write model_am.raw v(amp_ref) v(env_ref) v(env_fb) v(err) v(vcm)
 .endc
