@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import loopgain, raw, windows  # noqa: E402
+from measure import loopgain, raw, staircase, windows  # noqa: E402
 
 CORNERS = ("slow_cold", "tt", "fast_hot")
 OUT = Path(__file__).parent / "img"
@@ -33,7 +33,7 @@ def transfer(folders):
     figure, axis = plt.subplots(figsize=(5, 3.4))
     for corner in CORNERS:
         traces = raw.load(find(folders, "staircase.raw", corner), ["v(amp_ref)", "v(env_ref)", "v(err)", "v(vcm)"])
-        rows = windows.plateau_levels(traces["scale"], traces["v(amp_ref)"], [traces["v(env_ref)"]], 0.2e-6)
+        rows = windows.plateau_levels(traces["scale"], traces["v(amp_ref)"], [traces["v(env_ref)"]], staircase.SHORTEST)
         amplitude = np.array([row[0][0] for row in rows])
         level = np.array([row[3][0] for row in rows])
         axis.plot(amplitude, (level - level[0]) * 1e3, "o-", label=corner)

@@ -15,6 +15,9 @@ LOWEST  = 0.1
 HIGHEST = 0.6
 LEAST   = 11
 
+# every level is held at least 0.19 us
+SHORTEST = 0.15e-6
+
 
 def check_amplitudes(amplitudes, tolerance=1e-6):
     """Refuse a staircase that is not at least LEAST equal steps from LOWEST to HIGHEST."""
@@ -28,7 +31,7 @@ def check_amplitudes(amplitudes, tolerance=1e-6):
         raise MeasureError(f"the staircase's steps are not equal ({steps.min():g} to {steps.max():g} V)")
 
 
-def analyse(traces, shortest=0.2e-6):
+def analyse(traces, shortest=SHORTEST):
     t = traces["scale"]
     stimulus = np.column_stack([traces["v(amp_ref)"], traces["v(amp_fb)"]])
     signals = [traces[name] for name in SIGNALS[2:]]

@@ -35,7 +35,7 @@ def dense_pct(curve, lowest=0.1, highest=0.6):
     return np.max(np.abs(levels - slope * amplitudes - offset)) / slope / (highest - lowest) * 100
 
 
-def staircase_traces(env_ref, env_fb, err_offsets=None, amplitudes=ELEVEN, dwell=0.25e-6):
+def staircase_traces(env_ref, env_fb, err_offsets=None, amplitudes=ELEVEN, dwell=0.2e-6):
     t = np.arange(0, dwell * len(amplitudes), 0.5e-9)
     index = np.minimum((t // dwell).astype(int), len(amplitudes) - 1)
     amp = np.array(amplitudes)[index]
