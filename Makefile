@@ -12,8 +12,8 @@ OSDI    := build/model/birdet.osdi
 FITS    := $(foreach corner,tt slow_cold fast_hot,build/model/fit/spec/model/$(corner)/model_fitted.sp)
 FIT     ?= build/model/fit/spec/model/tt/model_fitted.sp
 PYTHON_EXE ?= /opt/eda/bin/python3
-BIRDET_JOBS ?= 6
-CORE_JOBS   ?= 2
+BIRDET_JOBS ?= 7
+CORE_JOBS   ?= 1
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CROSSED := ss_hot_3v0,ff_hot_3v0,ff_cold_3v6,ss_cold_rc_bcs,ff_hot_rc_wcs,sf_cold_3v0,fs_cold_3v0,sf_hot_3v6,fs_hot_3v6
 HOT     := ss_hot_3v0,ff_hot_3v0,ff_hot_rc_wcs,sf_hot_3v6,fs_hot_3v6
