@@ -153,10 +153,10 @@ Each bench run of run I was timed from its deck to the last file that it wrote, 
 | collapse | 3 | 21 to 27 s |
 | supply | 1 | 16 s |
 
-CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `birdet.toml`, and the mended configuration lets a staircase run take up to 80 minutes, because slow_cold needed more than 30 under that load. A clean CI run is therefore expected near 75 to 85 minutes, under the 120-minute limit. The cause is the extracted core, whose device count rose from 238 to 400 with the two transconductors, which roughly doubles every bench of the whole circuit (the function bench from 169 to about 370 CPU seconds at tt), and the eleven-amplitude staircase, whose three runs are now the longest of CI. The locked rows are ordered longest bench first, so the model and staircase start at once. The levers left are fewer extracted devices (M1 and M2 drawn as fewer fingers, the transconductors' split units merged where matching allows) and shorter plateaus in the staircase, which need their settling shown first. None was tried in this change.
+CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `birdet.toml`, and the mended configuration lets a staircase run take up to 80 minutes, because slow_cold needed more than 30 under that load. A clean CI run is therefore expected near 75 to 85 minutes, under the 120-minute limit. The cause is the extracted core, whose device count rose from 238 to 400 with the two transconductors, which roughly doubles every bench of the whole circuit (the function bench from 169 to about 370 CPU seconds at tt), and the eleven-amplitude staircase, whose three runs are now the longest of CI. The locked rows are ordered longest bench first, so the model and staircase start at once. The records of the offset, staircase, step, function and model benches have since been cut to their shown settling, KLU has replaced Sparse 1.3, and `make test` runs the two configurations at once. `CPU.md` gives the CPU time of every bench before and after, the evidence of each cut and the estimate of a clean run. Fewer extracted devices (M1 and M2 drawn as fewer fingers, the transconductors' split units merged where matching allows) remain a lever of the layout, which was not changed.
 
 ## 9. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
 
-Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal at tt by only 0.003 mV and misses it at fast_hot by 0.13 mV (`doc/offset_budget.rst`, Sections 3 and 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and CI takes about 62 to 75 minutes against its 30-minute aim (Section 8). The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
+Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal at tt by only 0.003 mV and misses it at fast_hot by 0.13 mV (`doc/offset_budget.rst`, Sections 3 and 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and a clean CI run has not been timed since the cuts of Section 8, which `CPU.md` estimates inside its 40-minute and 250 CPU-minute limits. The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
