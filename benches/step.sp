@@ -13,7 +13,11 @@ vamp_fb  amp_fb   0        0.35
 xdut  vdd 0 en vcm rf_ref rf_fb err env_ref env_fb  birdet
 
 .control
+* ERR settles in about 0.13 us at slow_cold. Its settling time over a 0.8 us
+* tail equals that over a 1.2 us tail, and its ripple agrees within 0.0005 mV.
+* The step stays at 0.4 us, because a step at 0.25 us (another carrier
+* phase and a less settled start) read 0.8 ns less at tt.
 save v(amp_ref) v(err)
-tran 50p 1.6u
+tran 50p 1.2u
 write step.raw v(amp_ref) v(err)
 .endc
