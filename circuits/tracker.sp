@@ -26,7 +26,7 @@ xsmo  so     sd     VSS    VSS    sg13_hv_nmos  w=12u  l=13u
 
 * 1.35 pF with a 5.2 kohm zero: at least 60 deg from no RF to 0.6 V peak
 xcso  so     sz            cap_cmim  w=30u  l=30u
-xrz   sz     VSS    VSS    rppd   w=2u  l=40u  b=0
+xrz   sz     VSS    VSS    rppd   w=1u  l=20u  b=0
 
 * ---- level shift and follower onto S
 xls   VSS    so     H      H      sg13_hv_pmos  w=4u   l=1u    ; lifts so by a PMOS Vgs to reach the follower gate
@@ -66,7 +66,7 @@ xrmo  G      rd     VSS    VSS    sg13_hv_nmos  w=12u  l=13u
 * Miller network round Mt. Its capacitance grows with Mt's gm, which
 * holds the crossover near 8 MHz at 0.6 V peak.
 xcg   G      gz            cap_cmim  w=20u  l=20u
-xrg   gz     T      VSS    rppd   w=2u  l=40u  b=0
+xrg   gz     T      VSS    rppd   w=1u  l=20u  b=0
 
 * ---- standing current into T
 * Half a reference unit keeps Mt and both loops conducting when XF sits

@@ -225,8 +225,9 @@ Y_COUPLING = Y_ARRAY + 81.0
 X_LINK, Y_LINK, VDD_LINK, SPINE = 79.0, 80.5, 82.0, 86.0
 
 # tracking transconductor rows (bottom of Activ) and inner edges
-Y_NMOS, Y_TAILS, Y_SENSE, Y_REFERENCE = 116.5, 148.4, 172.4, 206.4
+Y_NMOS, Y_TAILS, Y_SENSE, Y_REFERENCE = 116.5, 154.5, 190.5, 224.8
 X_NMOS, X_TRACKER = 140.0, 122.0
+Y_GAIN, Y_ZERO, Y_LOOP_CAPS = 95.5, 73.0, 117.0
 
 
 # ---------------------------------------------------------------- servo amplifiers
@@ -592,14 +593,17 @@ for spare in servo_spares:
 
 
 # ---------------------------------------------------------------- tracking transconductors
-# Each channel's transconductor fills the corner beside its C_C block, REF's
-# the mirror image of FB's. From the bottom: the gain resistor and both loop
-# capacitors between the Miller capacitor and C_H, the NMOS row (mirrors,
-# then the sink Mt and its copy Mout as ABBA ABBA, then the follower onto S),
-# the PMOS tails, and the sense and reference pairs, ABBA ABBA each in a well
-# on its own tail. Tracks between the rows take the drains and gates of the
-# row below and the sources of the row above, and Metal4 columns join a net's
-# tracks. X0 crosses the axis on VBS, above the gate bundle's top spare.
+# Each channel's transconductor fills the corner beside its channel's C_C
+# block, REF's the mirror image of FB's. From the bottom: the gain resistor
+# above both zero resistors, the NMOS row (the sink Mt and its copy Mout as
+# ABBA ABBA between dummies, then the follower onto S and its sink), the
+# PMOS tails with the standing source into T, and the sense and reference
+# pairs, ABBA ABBA each in a well on its own tail with its loop mirror
+# beside it. Both loop capacitors sit over the NMOS row, between Metal5 and
+# TopMetal1, because the rows below Metal4 leave no room beside them.
+# Tracks between the rows take the drains and gates of the row below and
+# the sources of the row above, and Metal4 columns join a net's tracks. X0
+# crosses the axis on VBS, above the gate bundle's top spare.
 
 vbs = bus(Track, 158.0, 'VBS')
 
@@ -614,45 +618,48 @@ def mirrored(pcell, x, y, width, **params):
     return place(pcell, x if sign > 0 else -x - width, y, **params)
 
 
+def head(y, l, top):
+    """Centre of an rppd unit's contact head, for a unit placed at y."""
+    return y + l + 0.28 if top else y - 0.28
+
+
 for side, sign in (('REF', -1), ('FB', 1)):
     low = lane(112.9, ['S'])
-    bar = bus(Track, 111.8)
-    first = lane(129.55, ['spare_low', 'T', 'Y', 'G', 'spare_high'])
-    first.update(lane(136.75, ['VBN', 'sd', 'so', 'rd', 'H', 'VSS', 'sts', 'rts']))
+    first = lane(140.0, ['spare_low', 'T', 'Y', 'G', 'spare_high', 'VBN', 'H', 'VSS', 'sts', 'rts'])
     first['hs'] = bus(Track, first['sts'].y)
-    second = lane(161.9, ['VDD', 'VBP', 'VBPC', 'H', 'so', 'rtail', 'stail'])
-    third = lane(196.1, ['sd', 'so', 'spare_low', 'XF', 'S', 'spare_high', 'rtail'])
-    fourth = lane(230.1, ['rd', 'G', 'spare_low', 'T', 'VBS', 'spare_high'])
+    first['tis'] = bus(Track, first['rts'].y)
+    second = lane(178.0, ['VDD', 'VBP', 'VBPC', 'H', 'so', 'T', 'rtail', 'stail'])
+    third = lane(214.0, ['sd', 'so', 'spare_low', 'XF', 'S', 'spare_high', 'rtail'])
+    fourth = lane(248.3, ['rd', 'G', 'spare_low', 'T', 'VBS', 'spare_high'])
 
-    # NMOS row: mirrors, sink and copy, bias and follower
+    # NMOS row: sink and copy, then the follower's sink and the follower
     base = Y_NMOS
     u = start = X_NMOS
     floor = bus(Rail, Y_NMOS - 1.8)
-    ceiling = bus(Rail, Y_NMOS + 11.7)
-    put('nmosHV', '10u', '4u', 1, s=floor, d=first['sd'], g=first['sd'])
-    put('nmosHV', '10u', '4u', 1, s=floor, d=first['so'], g=first['sd'])
-    put('nmosHV', '10u', '4u', 1, s=floor, d=first['rd'], g=first['rd'])
-    put('nmosHV', '10u', '4u', 1, s=floor, d=first['G'], g=first['rd'])
-    put('nmosHV', '10u', '1u', 1, s=floor, dummy=True)
+    ceiling = bus(Rail, Y_NMOS + 21.7)
+    put('nmosHV', '20u', '4u', 1, s=floor, dummy=True)
     for kind in 'ABBAABBA':
-        put('nmosHV', '10u', '1u', 1, s=floor, d=first['T' if kind == 'A' else 'Y'], g=first['G'])
-    put('nmosHV', '10u', '1u', 1, s=floor, dummy=True)
-    put('nmosHV', '10u', '4u', 1, s=low['S'], d=ceiling, g=first['VBN'])
-    put('nmosHV', '40u', '0.5u', 4, s=low['S'], d=vdd_array, g=first['H'])
-    group([floor, ceiling], 10.0, False)
+        put('nmosHV', '20u', '4u', 1, s=floor, d=first['T' if kind == 'A' else 'Y'], g=first['G'])
+    put('nmosHV', '20u', '4u', 1, s=floor, dummy=True)
+    put('nmosHV', '40u', '4u', 2, s=low['S'], d=ceiling, g=first['VBN'])
+    put('nmosHV', '40u', '0.5u', 2, s=low['S'], d=vdd_array, g=first['H'])
+    group([floor, ceiling], 20.0, False)
 
-    # PMOS tails and the level shifter's load, each with its cascode node below
+    # PMOS tails, the level shifter's load and the standing source, each
+    # with its cascode node below
     base = Y_TAILS
     u = start = X_TRACKER
     ntap_low = bus(Rail, Y_TAILS - 1.8, tap='ntap1')
-    ntap_high = bus(Rail, Y_TAILS + 11.7, tap='ntap1')
-    put('pmosHV', '40u', '4u', 4, s=first['sts'], d=second['VDD'], g=second['VBP'])
-    put('pmosHV', '40u', '1u', 4, s=first['sts'], d=second['stail'], g=second['VBPC'])
-    put('pmosHV', '20u', '4u', 2, s=first['rts'], d=second['VDD'], g=second['VBP'])
-    put('pmosHV', '20u', '1u', 2, s=first['rts'], d=second['rtail'], g=second['VBPC'])
+    ntap_high = bus(Rail, Y_TAILS + 21.7, tap='ntap1')
+    put('pmosHV', '40u', '4u', 2, s=first['sts'], d=second['VDD'], g=second['VBP'])
+    put('pmosHV', '40u', '1u', 2, s=first['sts'], d=second['stail'], g=second['VBPC'])
+    put('pmosHV', '40u', '4u', 2, s=first['rts'], d=second['VDD'], g=second['VBP'])
+    put('pmosHV', '40u', '1u', 2, s=first['rts'], d=second['rtail'], g=second['VBPC'])
     put('pmosHV', '10u', '4u', 1, s=first['hs'], d=second['VDD'], g=second['VBP'])
     put('pmosHV', '10u', '1u', 1, s=first['hs'], d=second['H'], g=second['VBPC'])
-    edge = group([ntap_low, ntap_high], 10.0, True)
+    put('pmosHV', '5u', '4u', 1, s=first['tis'], d=second['VDD'], g=second['VBP'])
+    put('pmosHV', '5u', '1u', 1, s=first['tis'], d=second['T'], g=second['VBPC'])
+    edge = group([ntap_low, ntap_high], 20.0, True)
     ntap_high.land(edge)
     stub(edge, ntap_high.y, second['VDD'])
 
@@ -665,9 +672,11 @@ for side, sign in (('REF', -1), ('FB', 1)):
     ntap_high.land(edge)
     stub(edge, ntap_high.y, second['H'])
 
-    # sense pair (XF against S) and reference pair (T against X0)
-    for y, tail, a, b, above in ((Y_SENSE, second['stail'], ('sd', 'XF'), ('so', 'S'), third),
-                                 (Y_REFERENCE, third['rtail'], ('rd', 'T'), ('G', 'VBS'), fourth)):
+    # sense pair (XF against S) and reference pair (T against X0), each
+    # with its loop mirror outside it
+    for y, tail, a, b, above, (diode, output) in (
+            (Y_SENSE, second['stail'], ('sd', 'XF'), ('so', 'S'), third, ('sd', 'so')),
+            (Y_REFERENCE, third['rtail'], ('rd', 'T'), ('G', 'VBS'), fourth, ('rd', 'G'))):
         base = y
         u = start = X_TRACKER
         ntap_low = bus(Rail, y - 1.8, tap='ntap1')
@@ -681,39 +690,54 @@ for side, sign in (('REF', -1), ('FB', 1)):
         ntap_low.land(edge)
         stub(edge, ntap_low.y, tail)
 
+        u = start = u + GAP
+        vss_low = bus(Rail, y - 1.8)
+        vss_high = bus(Rail, y + 13.7)
+        put('nmosHV', '12u', '13u', 1, s=vss_low, d=above[diode], g=above[diode])
+        put('nmosHV', '12u', '13u', 1, s=vss_low, d=above[output], g=above[diode])
+        edge = group([vss_low, vss_high], 12.0, False)
+        link(edge, vss_high, above['spare_low'])
+
     # gain resistor: four units side by side, T at the first and S at the last
-    centers = [153.0 + 5.4 * n for n in range(4)]
+    centers = [154.0 + 9.4 * n for n in range(4)]
     for center in centers:
-        mirrored('rppd', center - 2, 97.5, 4, w='4u', l='7.2u', b='0')
+        mirrored('rppd', center - 4, Y_GAIN, 8, w='8u', l='14.33u', b='0')
     for n, (left, right) in enumerate(zip(centers, centers[1:])):
-        y_head = 104.9 if n % 2 == 0 else 97.3
-        box('M1', left * sign, y_head - 0.2, right * sign, y_head + 0.2)
+        y_head = head(Y_GAIN, 14.33, n % 2 == 0)
+        box('M1', left * sign, y_head - 0.15, right * sign, y_head + 0.15)
+    y_low = head(Y_GAIN, 14.33, False)
 
-    # loop capacitors and the zero resistor
-    mirrored('cmim', 151.0, 74.0, 20, w='20u', l='20u')
-    mirrored('cmim', 173.0, 74.0, 14, w='14u', l='14u')
-    mirrored('rppd', 175.0, 89.6, 2, w='2u', l='22u', b='0')
-    box('M5', 153.1 * sign, Y_HOLD + 3, 153.9 * sign, 74.0)
-    via(176.0 * sign, 89.4, 'M1', 'M5', 2)
-    box('M5', 175.6 * sign, 88.3, 176.4 * sign, 89.75)
-    via(161.0 * sign, 96.0, 'M4', 'TM1', 2)
-    box('TM1', 159.95 * sign, 93.0, 162.05 * sign, 96.0)
-    via(182.0 * sign, 90.3, 'M4', 'TM1', 2)
-    box('TM1', 180.95 * sign, 87.0, 183.05 * sign, 90.3)
+    # zero resistors under the gain resistor: the reference loop's joins T
+    # at the first unit, the sense loop's goes to VSS
+    for center in (154.0, 176.0):
+        mirrored('rppd', center - 0.5, Y_ZERO, 1, w='1u', l='20u', b='0')
+        via(center * sign, head(Y_ZERO, 20, False), 'M1', 'M5', 2)
+        box('M5', (center - 0.4) * sign, head(Y_ZERO, 20, False), (center + 0.4) * sign, Y_LOOP_CAPS)
+    box('M1', 153.7 * sign, head(Y_ZERO, 20, True) - 0.15, 154.3 * sign, y_low + 0.15)
+    via(176.0 * sign, head(Y_ZERO, 20, True), 'M1', 'M4', 2)
+    link(176.0 * sign, floor)
+    wire('M4', 176.0 * sign, head(Y_ZERO, 20, True), floor.y)
 
-    # columns from the resistor and capacitors
-    via(153.0 * sign, 97.3, 'M1', 'M4', 2)
-    via(176.0 * sign, 111.8, 'M1', 'M3', 2)
-    bar.xs.append(176.0 * sign)
-    link(153.0 * sign, bar, first['T'], fourth['T'])
-    wire('M4', 153.0 * sign, 97.3, bar.y)
-    via(centers[-1] * sign, 97.3, 'M1', 'M4', 2)
+    # loop capacitors over the NMOS row, each top plate out on TopMetal1 to
+    # a Metal4 column
+    mirrored('cmim', 142.0, Y_LOOP_CAPS, 20, w='20u', l='20u')
+    mirrored('cmim', 165.0, Y_LOOP_CAPS, 30, w='30u', l='30u')
+    via(150.0 * sign, 139.8, 'M4', 'TM1', 2)
+    box('TM1', 149.0 * sign, Y_LOOP_CAPS + 19.0, 151.0 * sign, 140.8)
+    via(160.0 * sign, 145.0, 'M4', 'TM1', 2)
+    box('TM1', 159.0 * sign, 144.0, 166.5 * sign, 146.0)
+
+    # columns from the resistors and capacitors
+    via(154.0 * sign, y_low, 'M1', 'M4', 2)
+    link(154.0 * sign, first['T'], second['T'], fourth['T'])
+    wire('M4', 154.0 * sign, y_low, first['T'].y)
+    via(centers[-1] * sign, y_low, 'M1', 'M4', 2)
     link(centers[-1] * sign, low['S'], third['S'])
-    wire('M4', centers[-1] * sign, 97.3, low['S'].y)
-    link(161.0 * sign, first['so'], second['so'], third['so'])
-    wire('M4', 161.0 * sign, 96.0, first['so'].y)
-    link(182.0 * sign, first['G'], fourth['G'])
-    wire('M4', 182.0 * sign, 90.3, first['G'].y)
+    wire('M4', centers[-1] * sign, y_low, low['S'].y)
+    link(150.0 * sign, first['G'], fourth['G'])
+    wire('M4', 150.0 * sign, 139.8, first['G'].y)
+    link(160.0 * sign, second['so'], third['so'])
+    wire('M4', 160.0 * sign, 145.0, second['so'].y)
     link(148.0 * sign, third['XF'])
     wire('M4', 148.0 * sign, Y_HOLD + 2 * 28.5 + 13, third['XF'].y)
 
@@ -723,19 +747,17 @@ for side, sign in (('REF', -1), ('FB', 1)):
     link(125.0 * sign, vdd_array, second['VDD'])
     link(127.0 * sign, first['H'], second['H'])
     link(129.0 * sign, second['rtail'], third['rtail'])
-    link(131.0 * sign, first['sd'], third['sd'])
-    link(133.0 * sign, first['rd'], fourth['rd'])
     link(120.0 * sign, vbs, fourth['VBS'])
 
-    # bias, Y and ground from the core
-    link(SPINE * sign, first['spare_low'], first['spare_high'])
+    # bias and Y from the core
     link(75.0 * sign, vbn, first['VBN'])
     link(Y_LINK * sign, servo[side]['Y'], first['Y'])
     link(196.5 * sign, vbp, second['VBP'])
     link(198.5 * sign, vbpc, second['VBPC'])
 
-    # spares as long as their bundles
-    for lanes, names in ((first, ('T', 'Y', 'G')), (third, ('XF', 'S')), (fourth, ('T', 'VBS'))):
+    # Spares as long as their bundles. Y runs on to the servo's link, past
+    # the follower gate levels, so the first bundle's spares stop at T and G.
+    for lanes, names in ((first, ('T', 'G')), (third, ('XF', 'S')), (fourth, ('T', 'VBS'))):
         spares = [lanes['spare_low'], lanes['spare_high']]
         ends = [end for track in [*spares, *(lanes[name] for name in names)] for end in track.ends()]
         for spare in spares:
