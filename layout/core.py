@@ -225,7 +225,7 @@ Y_COUPLING = Y_ARRAY + 81.0
 X_LINK, Y_LINK, VDD_LINK, SPINE = 79.0, 80.5, 82.0, 86.0
 
 # tracking transconductor rows (bottom of Activ) and inner edges
-Y_NMOS, Y_TAILS, Y_SENSE, Y_REFERENCE = 116.5, 154.5, 190.5, 224.8
+Y_NMOS, Y_TAILS, Y_SENSE, Y_REFERENCE = 116.5, 154.5, 190.5, 244.8
 X_NMOS, X_TRACKER = 140.0, 122.0
 Y_GAIN, Y_ZERO, Y_LOOP_CAPS = 95.5, 73.0, 117.0
 
@@ -629,8 +629,8 @@ for side, sign in (('REF', -1), ('FB', 1)):
     first['hs'] = bus(Track, first['sts'].y)
     first['tis'] = bus(Track, first['rts'].y)
     second = lane(178.0, ['VDD', 'VBP', 'VBPC', 'H', 'so', 'T', 'rtail', 'stail'])
-    third = lane(214.0, ['sd', 'so', 'spare_low', 'XF', 'S', 'spare_high', 'rtail'])
-    fourth = lane(248.3, ['rd', 'G', 'spare_low', 'T', 'VBS', 'spare_high'])
+    third = lane(234.0, ['sd', 'so', 'spare_low', 'XF', 'S', 'spare_high', 'rtail'])
+    fourth = lane(288.3, ['rd', 'G', 'spare_low', 'T', 'VBS', 'spare_high'])
 
     # NMOS row: sink and copy, then the follower's sink and the follower
     base = Y_NMOS
@@ -673,26 +673,38 @@ for side, sign in (('REF', -1), ('FB', 1)):
     stub(edge, ntap_high.y, second['H'])
 
     # sense pair (XF against S) and reference pair (T against X0), each
-    # with its loop mirror outside it
+    # with its loop mirror outside it, at the top of the row. A pair unit is
+    # one 40 um finger, because the extracted netlist has a device for every
+    # finger and simulation time follows the device count. A well tie
+    # between the two halves keeps every finger within 20 um of one (LU.a),
+    # which the ties above and below a 40 um finger alone miss. The rows start
+    # 1.5 um out so that no source stub meets the tail cascode's drain on
+    # the stail track.
     for y, tail, a, b, above, (diode, output) in (
             (Y_SENSE, second['stail'], ('sd', 'XF'), ('so', 'S'), third, ('sd', 'so')),
             (Y_REFERENCE, third['rtail'], ('rd', 'T'), ('G', 'VBS'), fourth, ('rd', 'G'))):
         base = y
-        u = start = X_TRACKER
+        u = start = X_TRACKER + 1.5
         ntap_low = bus(Rail, y - 1.8, tap='ntap1')
-        ntap_high = bus(Rail, y + 21.7, tap='ntap1')
-        put('pmosHV', '40u', '2u', 2, s=tail, dummy=True)
-        for kind in 'ABBAABBA':
+        ntap_high = bus(Rail, y + 41.7, tap='ntap1')
+        put('pmosHV', '40u', '2u', 1, s=tail, dummy=True)
+        for n, kind in enumerate('ABBAABBA'):
+            if n == 4:
+                tie = u if sign > 0 else -u - 1.0
+                place('ntap1', tie, y, w='1u', l='40u')
+                box('M1', tie + 0.2, y - 1.8, tie + 0.8, y + 1.0)
+                u += 2.0
             drain, gate = a if kind == 'A' else b
-            put('pmosHV', '40u', '2u', 2, s=tail, d=above[drain], g=above[gate])
-        put('pmosHV', '40u', '2u', 2, s=tail, dummy=True)
-        edge = group([ntap_low, ntap_high], 20.0, True)
+            put('pmosHV', '40u', '2u', 1, s=tail, d=above[drain], g=above[gate])
+        put('pmosHV', '40u', '2u', 1, s=tail, dummy=True)
+        edge = group([ntap_low, ntap_high], 40.0, True)
         ntap_low.land(edge)
         stub(edge, ntap_low.y, tail)
 
+        base = y + 28.0
         u = start = u + GAP
-        vss_low = bus(Rail, y - 1.8)
-        vss_high = bus(Rail, y + 13.7)
+        vss_low = bus(Rail, base - 1.8)
+        vss_high = bus(Rail, base + 13.7)
         put('nmosHV', '12u', '13u', 1, s=vss_low, d=above[diode], g=above[diode])
         put('nmosHV', '12u', '13u', 1, s=vss_low, d=above[output], g=above[diode])
         edge = group([vss_low, vss_high], 12.0, False)
