@@ -4,7 +4,7 @@ Branch `tracker`. Work on `circuits/tracker.sp` and the tracking-transconductor 
 
 ## 1. Schematic
 
-The transconductor now carries a standing current into T from half a cascoded reference unit (5/4 and 5/1 um PMOS off VBP and VBPC), so Mt and both local loops conduct with X at X0. Both loop mirrors are 12/13 um, the output copy is eight 20/4 um units (ABBA ABBA), and the gain resistor is four rppd units of 8 by 14.33 um (same 1.89 kohm, same slope as before at tt). The sense loop has a 1.35 pF capacitor with a 5.2 kohm zero, the reference loop a 20 uA tail (was 10 uA) and a 0.6 pF Miller capacitor round Mt with a 5.2 kohm zero, and the follower onto S stands on 20 uA (was 5 uA).
+The transconductor now carries a standing current into T from half a cascoded reference unit (5/4 and 5/1 um PMOS off VBP and VBPC), so Mt and both local loops conduct with X at X0. Both loop mirrors are 12/13 um, the output copy is eight 20/4 um units (ABBA ABBA), and the gain resistor is four rppd units of 8 by 14.33 um (same 1.89 kohm, same slope as before at tt). The sense loop has a 1.35 pF capacitor with a 5.2 kohm zero, the reference loop a 20 uA tail (was 10 uA) and a 0.6 pF Miller capacitor round Mt with a 5.2 kohm zero, and the follower onto S stands on 20 uA (was 5 uA). Both zero resistors were first 2 by 40 um and are now 1 by 20 um (the same 20 squares) so that they fit under the gain resistor; the margins in Section 1.1 were run again at tt, slow_cold and fast_hot with the final units and moved by at most 0.1 deg.
 
 ### 1.1 Standalone figures
 
@@ -57,3 +57,41 @@ The share sits at the 0.35 mV aim at 0.1 V peak (the whole-group run reads 0.38 
 - The old sense loop had 14 deg of margin with no RF (in the deck above, X0 at X). Cause: the follower onto S ran at 5 uA, and its 1/gm against the capacitance at S and, through R, at T put a pole pair near 7 MHz. Fix: 20 uA in the follower's sink and a zero in series with the sense loop capacitor.
 - The long copy's gate capacitance (640 um2 against 80 um2) slowed the reference loop to 0.57, 1.7 and 4.2 MHz with the first sizing (26/5 um units, 10 uA tail). Fix: 20/4 um units and a 20 uA tail.
 - Closing the reference loop faster than the sense loop at 0.6 V peak cost margin in both, because T's load R returns to S, which the sense loop holds only to its own crossover. The Miller network round Mt keeps the reference loop near 8 MHz at 0.6 V peak.
+
+## 2. Layout
+
+Each transconductor keeps its corner beside its channel's C_C block, REF the mirror image of FB. From the bottom: the two 1/20 um zero resistors under the four gain-resistor units (side by side, T at the inner unit, S at the outer), the NMOS row (dummy, Mt and Mout as ABBA ABBA, dummy, then the follower's sink and the follower, each 40 um device as two 20 um fingers), the PMOS tails row (sense and reference tails and cascodes as two 20 um fingers each, the level shifter's load and the standing source into T), and the sense and reference pairs. Each pair unit is one 40 um finger, ABBA ABBA between dummies in a well on its own tail, with a well tie between the two halves (LU.a fails without it, because a 40 um finger lies more than 20 um from the ties above and below). Each loop mirror sits beside its own pair at the top of the row. Both loop capacitors sit over the NMOS row between Metal5 and TopMetal1, because nothing below Metal4 is left beside the rows.
+
+| Check | Result |
+|---|---|
+| `make layout` | builds |
+| `signoff run signoff/core.toml --only drc` | PASS, zero errors |
+| `signoff extract signoff/core.toml core` | LVS matches |
+| `signoff sim signoff/core.toml wiring` | wiring_match 0.239 % (S 82.8 fF, T 95.1 fF, G 97.1 fF, XF 148.8 fF a channel); gate_wiring 116.32 and 116.39 fF, as before and still on the pending list |
+| `signoff sim signoff/core.toml match --corner tt` | ENV_REF - ENV_FB 0.00036 mV at 0.1 V peak, 0.0027 mV at 0.6 V peak |
+| Extracted devices in `build/extracted/core.spice` | 356 (170 NMOS, 138 PMOS, 30 cap_cmim, 16 rppd, 2 rhigh); 400 before this change |
+| Core outline | 422.1 x 299.8 um (126,546 um2); 402 x 246 um (99,086 um2) before |
+
+The first redraw kept the pair units as two 20 um fingers and put the loop mirrors beside the pairs at the outer edge. It gave 396 extracted devices in a 438.2 x 259.8 um outline (commit 46710e8). The pairs held 40 of every channel's 79 devices there, so the second redraw draws each pair unit as one finger. That saved 40 devices for 12,700 um2 more outline, because the two pair rows grow 20 um each. The README and the datasheet still give the old outline, 402 x 246 um.
+
+### 2.1 Design failures met
+
+- A pair source stub and the sense tail cascode's drain landed 0.4 um apart on the stail track (M2.b, V2.b). Fix: the pair rows start 1.5 um further out.
+- LU.a with 40 um pair fingers, fixed by the well tie between the halves of each pair.
+
+## 3. Extracted core
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/birdet.toml function --corner tt` | gain 0.902, supply current 1.330 mA (0.889 and 1.31 mA in run I); 428 s of wall time beside the other workers' runs, not a clean timing |
+| `signoff sim signoff/birdet.toml startup --corner tt --at ramp_us=1` | start-up 6.34 us, ENV_REF - VB and ENV_FB - VB 3.606 mV, X_REF - X0 and X_FB - X0 0.119 mV, ERR valid after 0.526 us |
+| `signoff sim signoff/birdet.toml loop --corner tt` | servo PM 77.2 (REF, idle) and 83.0 deg (REF, X forced), 77.9 and 83.8 deg (FB), crossover 18.2 and 18.3 MHz, gain margin at least 12.8 dB; difference amplifier 72.3 deg at 27.0 MHz |
+
+The first redraw (396 devices) gave 0.902 and 1.329 mA on the function bench and ENV - VB 3.606 mV on the startup bench, the same to the third digit.
+
+## 4. Not run or not met
+
+- The transconductor's offset share at 0.1 V peak sits at the 0.35 mV aim (0.35 mV as the sum of the groups, 0.38 mV with all groups at once), from the standalone mismatch deck only. `make offset-sources` and the offset bench on the extracted core were not run.
+- k was not retuned. The gain resistor keeps 1.89 kohm, so the slope is unchanged, but the standing current is now 2.3 to 4.8 uA, so the effective k is about k / 1.1 where it was k / 1.7. No staircase was run, so the linearity of this circuit is not known.
+- Only tt was run on the whole circuit (extracted and schematic), apart from the startup bench on the schematic at the three corners.
+- The tracker's local loops were analysed on the schematic only, not on the extracted netlist.
