@@ -50,8 +50,15 @@ Two transconductors on one bias block with the kit's mismatch models, 30 fixed s
 | Sum in quadrature | 0.35 mV | 0.14 mV |
 | All groups at once | 0.38 mV | 0.15 mV |
 
-The share sits at the 0.35 mV aim at 0.1 V peak (the whole-group run reads 0.38 mV, within the sampling error of 30 samples) and well under it at 0.6 V peak. The input pairs are the largest part. The same 26/13 mirror as the servo's gave 0.171 mV in place of 0.179 mV and slower loops, so the narrower mirror was kept. Pairs with L = 3 um would take their share to about 0.21 mV but cost 4 to 8 deg of sense-loop margin (52 deg at fast_hot with no RF), so they would need the compensation reworked; not done. This estimate was not confirmed with `corners/offset_sources.py` on the whole circuit.
+The standalone deck puts the share at the 0.35 mV aim at 0.1 V peak and well under it at 0.6 V peak. The whole circuit reads higher. `corners/offset_sources.py tracker_pairs tracker_copy --amp 0.1 -j 2` (schematic, tt, 30 samples, every other instance's mismatch off) gave the figures below.
 
+| Source (offset_sources group) | ERR sigma at 0.1 V peak | Before (DR34) |
+|---|---|---|
+| tracker_pairs (both pairs and both mirrors) | 0.401 mV | 0.44 mV |
+| tracker_copy (Mt, Mout and the gain resistor) | 0.122 mV | 0.66 mV |
+| Sum in quadrature | 0.42 mV | 0.79 mV |
+
+The whole transconductor therefore misses the 0.35 mV aim at 0.1 V peak by about 0.07 mV, almost all of it in the loops. The copy's share fell by more than five times. The 0.6 V peak point was not run through offset_sources. The input pairs are the largest part in the standalone breakdown. The same 26/13 mirror as the servo's gave 0.171 mV in place of 0.179 mV and slower loops, so the narrower mirror was kept. Pairs with L = 3 um would take their share to about 0.21 mV but cost 4 to 8 deg of sense-loop margin (52 deg at fast_hot with no RF), so they would need the compensation reworked; not done. 
 ### 1.4 Design failures met
 
 - The old sense loop had 14 deg of margin with no RF (in the deck above, X0 at X). Cause: the follower onto S ran at 5 uA, and its 1/gm against the capacitance at S and, through R, at T put a pole pair near 7 MHz. Fix: 20 uA in the follower's sink and a zero in series with the sense loop capacitor.
@@ -85,13 +92,16 @@ The first redraw kept the pair units as two 20 um fingers and put the loop mirro
 |---|---|
 | `signoff sim signoff/birdet.toml function --corner tt` | gain 0.902, supply current 1.330 mA (0.889 and 1.31 mA in run I); 428 s of wall time beside the other workers' runs, not a clean timing |
 | `signoff sim signoff/birdet.toml startup --corner tt --at ramp_us=1` | start-up 6.34 us, ENV_REF - VB and ENV_FB - VB 3.606 mV, X_REF - X0 and X_FB - X0 0.119 mV, ERR valid after 0.526 us |
+| `signoff sim signoff/birdet.toml startup --corner slow_cold --at ramp_us=1` | start-up 8.02 us, ENV - VB 2.986 mV, X - X0 0.097 mV |
+| `signoff sim signoff/birdet.toml startup --corner fast_hot --at ramp_us=1` | start-up 5.05 us, ENV - VB 4.870 mV, X - X0 0.146 mV |
+| `signoff sim signoff/birdet.toml step --corner tt` | settling 0.132 us, ripple 0.333 mV pp (0.105 us and 0.33 mV in run I) |
 | `signoff sim signoff/birdet.toml loop --corner tt` | servo PM 77.2 (REF, idle) and 83.0 deg (REF, X forced), 77.9 and 83.8 deg (FB), crossover 18.2 and 18.3 MHz, gain margin at least 12.8 dB; difference amplifier 72.3 deg at 27.0 MHz |
 
 The first redraw (396 devices) gave 0.902 and 1.329 mA on the function bench and ENV - VB 3.606 mV on the startup bench, the same to the third digit.
 
 ## 4. Not run or not met
 
-- The transconductor's offset share at 0.1 V peak sits at the 0.35 mV aim (0.35 mV as the sum of the groups, 0.38 mV with all groups at once), from the standalone mismatch deck only. `make offset-sources` and the offset bench on the extracted core were not run.
+- Not met: the transconductor's offset share at 0.1 V peak is 0.42 mV on the whole schematic circuit (offset_sources, tt, 30 samples), against the 0.35 mV aim, with 0.40 mV from the loops. Halving the pairs' offset needs about four times their area (L = 3 um alone gives about 0.21 in place of 0.26 mV on the standalone deck and costs 4 to 8 deg of sense-loop margin), so it was not attempted here. The offset bench on the extracted core and the 0.6 V peak breakdown were not run.
 - k was not retuned. The gain resistor keeps 1.89 kohm, so the slope is unchanged, but the standing current is now 2.3 to 4.8 uA, so the effective k is about k / 1.1 where it was k / 1.7. No staircase was run, so the linearity of this circuit is not known.
-- Only tt was run on the whole circuit (extracted and schematic), apart from the startup bench on the schematic at the three corners.
+- Only tt was run on the whole circuit (extracted and schematic), apart from the startup bench at the three corners. Settling at tt rose from 0.105 to 0.132 us, still far inside 2 us; the slower reference loop (3.7 MHz at 0.1 V peak, 10.7 MHz before) is the likely cause, and the model bench, which judges the lag at 1 MHz AM, was not run.
 - The tracker's local loops were analysed on the schematic only, not on the extracted netlist.
