@@ -39,13 +39,13 @@ xmf   VDD    H      S      VSS    sg13_hv_nmos  w=40u  l=0.5u  ng=2  ; sources u
 xsb   S      VBN    VSS    VSS    sg13_hv_nmos  w=40u  l=4u
 
 * ---- gain resistor, S to T
-* 1.9 kohm of rppd against the reference's rppd sets k n I1, so k goes as
-* 1/T. The unit length sets k. Wide units keep the width error small, and
-* four of them average the rest.
-xr1   S      r1     VSS    rppd   w=8u  l=14.33u  b=0
-xr2   r1     r2     VSS    rppd   w=8u  l=14.33u  b=0
-xr3   r2     r3     VSS    rppd   w=8u  l=14.33u  b=0
-xr4   r3     T      VSS    rppd   w=8u  l=14.33u  b=0
+* 1.6 kohm of rppd against the reference's rppd sets k n I1, so k goes as
+* 1/T. The unit length sets k, chosen on the staircase at three corners.
+* Wide units keep the width error small, and four of them average the rest.
+xr1   S      r1     VSS    rppd   w=8u  l=12.4u  b=0
+xr2   r1     r2     VSS    rppd   w=8u  l=12.4u  b=0
+xr3   r2     r3     VSS    rppd   w=8u  l=12.4u  b=0
+xr4   r3     T      VSS    rppd   w=8u  l=12.4u  b=0
 
 * ---- reference loop tail, 20 uA
 xrt   rts    VBP    VDD    VDD    sg13_hv_pmos  w=40u  l=4u

@@ -607,6 +607,9 @@ for spare in servo_spares:
 
 vbs = bus(Track, 158.0, 'VBS')
 
+# gain resistor unit length in um, which sets k (circuits/tracker.sp)
+GAIN_UNIT = 12.4
+
 
 def lane(y, names):
     """Tracks at 1.2 um pitch from y upward."""
@@ -713,11 +716,11 @@ for side, sign in (('REF', -1), ('FB', 1)):
     # gain resistor: four units side by side, T at the first and S at the last
     centers = [154.0 + 9.4 * n for n in range(4)]
     for center in centers:
-        mirrored('rppd', center - 4, Y_GAIN, 8, w='8u', l='14.33u', b='0')
+        mirrored('rppd', center - 4, Y_GAIN, 8, w='8u', l=f'{GAIN_UNIT}u', b='0')
     for n, (left, right) in enumerate(zip(centers, centers[1:])):
-        y_head = head(Y_GAIN, 14.33, n % 2 == 0)
+        y_head = head(Y_GAIN, GAIN_UNIT, n % 2 == 0)
         box('M1', left * sign, y_head - 0.15, right * sign, y_head + 0.15)
-    y_low = head(Y_GAIN, 14.33, False)
+    y_low = head(Y_GAIN, GAIN_UNIT, False)
 
     # zero resistors under the gain resistor: the reference loop's joins T
     # at the first unit, the sense loop's goes to VSS
