@@ -7,108 +7,106 @@ Envelope-tracking replica
 
 M1 conducts only near the carrier peaks, while the replica M2 carries its tail current as DC, so the detected level falls short of the peak by the cycle average of M1's exponential law, n UT ln(exp(-a) I0(a)) with a = Vpeak / (n UT). That term bends each channel's transfer curve by about 2.5 % of the span at fast_hot. The tracking transconductor (``circuits/tracker.sp``, one per channel) adds a sink current to the replica's source Y that rises with the detected level,
 
-    I2 = I1 + k n I1 (XF - X0),
+    I2 = I1 + I0 + k n I1 (XF - X0),
 
-so M2's gate-source voltage rises by n UT ln(I2 / I1), which has the same n UT scale as the error and cancels it to first order. X0 is the bias block's node VBS, where the VB generator's copy of M1 runs at M1's current density with no RF, so it equals X with no RF. VBS is a pin of the core.
+so M2's gate-source voltage rises by n UT ln(I2 / I1), which has the same n UT scale as the error and cancels it to first order. X0 is the level of X with no RF. The bias block makes it on its pin VBS from two groups of M1 whose drains sit at VDD, as M1's do, with their gates at VB and their sources sunk by a cascoded copy of I1 at M1's current density (6.25 uA).
 
-The transconductor holds two local loops across one rppd resistor R of about 1.9 kohm. The sense loop (a PMOS pair of XF against S, a PMOS level shift and an NMOS follower) forces S to XF. The reference loop (a PMOS pair of T against X0 and an NMOS sink Mt) forces T to X0. Mt then carries (XF - X0) / R, and four interleaved NMOS units with Mt's gate copy that current into Y. The follower can only source and Mt can only sink, so the current is zero whenever XF lies below X0, and I2 never falls below I1. A 5 uA sink on S keeps the sense loop conducting with no RF. Because the transconductor senses the follower's side, which the servo does not move, the correction is fed forward and no loop closes through ENV. Each input pair has 4 x 80 um2 a side, as the servo's pair, because its offset reaches ENV at about half its value.
+The transconductor holds two local loops across one rppd resistor R of about 1.6 kohm. The sense loop (a PMOS pair of XF against S, a PMOS level shift and an NMOS follower on a 20 uA sink) forces S to XF. The reference loop (a PMOS pair of T against X0 and an NMOS sink Mt) forces T to X0. Mt then carries (XF - X0) / R, and four NMOS units interleaved with Mt's four copy that current into Y. The follower can only source and Mt can only sink, so I2 never falls below I1 + I0. Because the transconductor senses the follower's side, which the servo does not move, the correction is fed forward and no loop closes through ENV.
 
-k n I1 is 1 / R, and I1 follows the reference current, which goes as T over the rppd sheet resistance, so k goes as 1 / T. The table below gives the transconductance and k from operating points of the schematic with X of the RF_REF channel forced 0 to 0.4 V above X0 (ngspice ``op`` with the corner's models, n taken as 1.3).
+With XF at X0 the loops would have no current to work with, so half a reference unit (a cascoded 5/4 um PMOS off VBP) feeds a standing current I0 of about 2.5 uA into T. Mt and both loops then conduct with no RF, and the copy adds I0 to I2, which lifts ENV about 3 to 5 mV above VB and divides the correction's effective k by 1 + I0 / I1, about 1.1. I0 follows the reference current, as I1 does, so that ratio holds at every corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16 16
+The sizes follow from the offset (Section 3). Each input pair has four 40/2 um units a side, ABBA ABBA, each loop's NMOS mirror is 12/13 um, and the copy is eight 20/4 um units, long so that the sink-to-copy ratio holds within about 0.2 %. The gain resistor is four 8 um wide rppd units. k n I1 is 1 / R, and I1 follows the reference current, which goes as T over the rppd sheet resistance, so k goes as 1 / T. The unit length sets k, and the staircase set it at three corners (Section 2).
 
-   * - Corner
-     - I1 (uA)
-     - Current at 0.04 V (uA)
-     - Current at 0.4 V (uA)
-     - k n I1 (mA/V)
-     - k (1/V)
-   * - slow_cold
-     - 17.9
-     - 19.6
-     - 196.5
-     - 0.49
-     - 21
-   * - tt
-     - 24.8
-     - 21.2
-     - 212.2
-     - 0.53
-     - 16
-   * - fast_hot
-     - 34.3
-     - 23.0
-     - 230.3
-     - 0.58
-     - 13
+2. Setting k
+============
 
-With XF equal to X0 the copy carries 0.8 uA at every corner. At 0.1 V peak XF lies about 0.04 V above X0 and at 0.6 V peak about 0.4 V.
-
-2. Results on the schematic
-===========================
-
-The figures below come from ``signoff sim signoff/birdet.toml BENCH --schematic --corner CORNER`` on the commit that added the transconductor. The extracted core's figures are in the datasheet.
+The correction's slope at the low end of the range is also the gain w with which any error at XF, in M1, its tail or either local loop, reaches ENV. The staircase therefore sets k as a compromise between the linearity and the offset at 0.1 V peak. The table below gives each k tried, by its gain-resistor unit, with the linearity over the continuum from the staircase bench on the schematic (``signoff sim signoff/birdet.toml staircase --schematic --corner CORNER``) and w from a 1 mV source in series with the sense pair's gate at tt and 0.1 V peak (the offset bench with no mismatch on a copy of the circuit, ENV_REF's shift per mV). The first three rows ran on the first build's transconductor with X0 already on X, the last three on the present one, whose 2.5 uA standing current divides the effective k by about 1.1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 16 14 14 14 12
 
-   * - Figure
+   * - Gain-resistor units (W/L in um)
+     - Effective k at tt (1/V)
      - slow_cold
      - tt
      - fast_hot
-   * - Linearity over the continuum, both channels (staircase)
-     - 0.25 %
-     - 0.60 %
-     - 1.23 %
-   * - Systematic ERR (staircase)
-     - 0.20 mV
-     - 0.36 mV
-     - 0.59 mV
-   * - Conversion gain, supply current (function)
+     - w
+   * - four 4/7.2, first build
+     - about 16
+     - 0.24 %
+     - 0.19 %
+     - 0.62 %
      -
-     - 0.864, 1.30 mA
+   * - four 4/6.6, first build
+     - about 17.5
+     - 0.26 %
+     - 0.24 %
+     - 0.50 %
      -
-   * - Servo phase margin, no RF and X forced (loop)
+   * - four 4/6.0, first build
+     - about 19
+     - 0.32 %
+     - 0.29 %
+     - 0.37 %
      -
-     - 78.0 and 81.7 deg
-     -
-   * - Model agreement (model)
-     -
-     - 3.13 mV
-     - 3.02 mV
+   * - four 8/14.33
+     - about 15
+     - not run
+     - 0.15 %
+     - 0.73 %
+     - 0.48
+   * - four 8/12.4, kept
+     - about 17
+     - 0.26 %
+     - 0.22 %
+     - 0.52 %
+     - about 0.55
+   * - four 8/11.2
+     - about 19
+     - 0.34 %
+     - 0.27 %
+     - 0.37 %
+     - 0.63
 
-Before the transconductor the staircase gave 1.83 % at tt and 2.48 % at fast_hot on the extracted core, and the function bench 0.760 on the schematic at tt.
+A larger k flattens fast_hot, where the residual is mostly M1's moderate-inversion share at 0.1 V peak, and bends tt and slow_cold the other way, because k goes as 1 / T while the term it cancels grows less than that. w grows with k, so the 11.2 um unit, the best for linearity, raised the transconductor's loop share at 0.1 V peak to 0.63 mV (30 samples on the schematic). The 12.4 um unit keeps every corner near the 0.5 % aim and costs about 0.04 mV of offset at 0.1 V peak against the 14.33 um unit, by the w of each. Its figures on the extracted core are in the datasheet.
 
-3. Design failures
-==================
+3. Offset
+=========
 
-The first cut centred k near 12 /V at 27 C with four 9.6 um rppd units, as the first-order law suggests. It left 1.45 % at fast_hot on the schematic, most of it at 0.1 V peak, where M1's moderate-inversion share adds to the term that the first-order law covers. Shorter units raise k as the table shows, with the deviation at fast_hot falling less with each step:
+Each error in the transconductor reaches ENV through its share of I2. An input offset of either loop moves S or T, so it reaches ENV times w, which is largest at 0.1 V peak. The ratio of Mt to its copy and the resistor's match reach ENV as n UT times the relative error, which weighs most at 0.6 V peak, where the tracking current is most of I2. Both loop mirrors are 12/13 um, because a mirror of the servo's 26/13 um gave the same share (0.171 against 0.179 mV, on a standalone deck of the transconductor) and slower loops. The copy's 20/4 um units took its share at 0.1 V peak from 0.66 to about 0.12 mV. The shares measured on the whole circuit are in ``doc/offset_budget.rst``, Section 6.
+
+4. Local loops
+==============
+
+The loops were judged on the transconductor alone with the schematic bias block, XF forced to X0 + dv by a source and OUT held at XF, by Tian's double injection at the level shifter's gate (sense loop) and at Mt's gate (reference loop). dv of 0, 0.04 and 0.4 V stand for no RF, 0.1 and 0.6 V peak. The table gives the phase margin and crossover of the final circuit, each the worst of the three operating points with the point named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 24 24 24
 
-   * - rppd unit length
-     - k at tt
-     - Linearity at fast_hot
-   * - 9.6 um
-     - about 12 /V
-     - 1.45 %
-   * - 7.2 um
-     - about 16 /V
-     - 1.23 %
-   * - 6.0 um
-     - about 19 /V
-     - 1.09 %
+   * - Loop
+     - slow_cold
+     - tt
+     - fast_hot
+   * - Sense, worst point
+     - SENSE_SC
+     - SENSE_TT
+     - SENSE_FH
+   * - Reference, worst point
+     - REF_SC
+     - REF_TT
+     - REF_FH
 
-The 7.2 um unit was kept. The 6.0 um unit gains 0.14 % at fast_hot for 25 % more tracking current and a larger k at slow_cold, where the deviation is already 0.25 %.
+The gain margins are at least GM_MIN dB. The standing current with no RF is 2.3, 3.1 and 4.8 uA at slow_cold, tt and fast_hot on that deck, and the headroom bench prints it on the whole circuit.
 
-The loop bench first opened each servo loop at the replica gate alone. With X held by a source at its 0.6 V peak level, the RF_REF loop then read -180 degrees at DC, because a second path closed at the servo output: the difference amplifier moves the bias lines slightly, which moves the replica's tail, which the servo amplifies with its full DC gain. In operation the follower's tail moves with it and X follows, so the path cancels, but a source on X stops that. The top netlist now brings the difference amplifier's inputs out of ``birdet_open`` as IN_REF and IN_FB, strapped to ENV in ``birdet``, and the loop bench opens each servo loop between its output and everything that it drives. Both operating points then read as single negative loops (78.0 and 81.7 degrees at tt on the schematic).
+5. Design failures
+==================
 
-4. Open finding: X0 sits below X with no RF
-===========================================
+The first build took X0 from the VB generator's node, where eight diode-connected copies of M1 run at M1's density. With no RF X sat 31 mV above it at tt and 36 mV at fast_hot, because M1 has 2.6 V across it while the diode-connected copy sees about 0.7 V, and at L = 0.5 um the HV threshold falls with drain voltage. Each transconductor carried 17 to 21 uA with no RF, the effective k was divided by about 1.7, and ENV sat 15 to 20 mV above VB after every start. The follower copy of M1 with its drain at VDD puts X0 within 0.15 mV of X at every corner (startup bench, schematic and extracted), and the standing current is now set by design.
 
-With no RF, X lies 31 mV above VBS at tt and 36 mV at fast_hot (ngspice ``op`` of the schematic top, RF sources at rest). M1 runs with 2.6 V across it, while the VB generator's copy is diode-connected at VB and sees about 0.7 V, and at L = 0.5 um the HV threshold falls with drain voltage. The transconductor therefore carries 17 uA at tt and 21 uA at fast_hot with no RF, I2 is about 1.7 I1, and ENV sits 15 to 20 mV above VB after every start (startup, enable, dip and collapse benches), inside the window of -25 to +25 mV that their own rows hold. The correction still meets the linearity row at every corner, because the extra current is a smooth shift of the tracking law. A copy of M1 whose drain sits near VDD, for example behind a cascode driven from VB, would put X0 on X. That changes the bias block, which is drawn next, so it is left for that change.
+With X0 on X the first build's sense loop had 14 degrees of margin with no RF. Its follower onto S ran at 5 uA, and its 1/gm against the capacitance at S and, through R, at T put a pole pair near 7 MHz. The follower's sink is now 20 uA, and a 5.2 kohm zero sits in series with the sense loop's 1.35 pF.
+
+The long copy's gate capacitance (640 um2 against 80 um2) slowed the reference loop to 0.57, 1.7 and 4.2 MHz at the three operating points with the first sizing of the copy (26/5 um units on a 10 uA tail). The copy's units became 20/4 um, the loop's tail 20 uA, and a 0.6 pF Miller network with a 5.2 kohm zero round Mt holds its crossover near 8 MHz at 0.6 V peak, below the sense loop's, because T's load R returns to S, which the sense loop holds only up to its own crossover.
+
+Input pairs of twice the area (four 40/4 um units a side) would cut the loops' offset share by about 1.4. On the same standalone deck they left the sense loop 48 degrees at tt and 44 degrees at fast_hot with no RF, and 6.2 dB of gain margin at 0.6 V peak, so they were not kept. A larger pair needs a larger tail current and the sense loop's compensation reworked.
