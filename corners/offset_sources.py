@@ -33,7 +33,7 @@ SOURCES = {
     "diffamp_pair":      {"diffamp.sp": r"xm[12][a-d]|xm[34]"},
     "diffamp_resistors": {"diffamp.sp": r"xr[1-4][a-d]"},
     "bias":              {"bias.sp": r"x\w+"},
-    "tracker_pairs":     {"tracker.sp": r"xs[xs]\d|xr[tx]\d|xsm[do]|xrm[do]"},
+    "tracker_loops":     {"tracker.sp": r"xs[xs]\d|xr[tx]\d|xsm[do]|xrm[do]|xsic?"},
     "tracker_copy":      {"tracker.sp": r"xm[to]\d|xr\d"},
     "rest":              None,
     "none":              {},
