@@ -15,8 +15,10 @@ xcc5  gate   RF     cap_cmim  w=36.5u  l=36.5u
 xcc6  gate   RF     cap_cmim  w=36.5u  l=36.5u
 
 * ---- gate bias
-* 3.1 kohm: R_B C_C is 37 ns at tt and 59 ns at slow_cold
-xrb   gate   VB     VSS    rhigh  w=2u  l=4.2u  b=0
+* 1.55 kohm: R_B C_C is 19 ns at tt and 30 ns at slow_cold. The gate's
+* rectified current shifts it through R_B, and a slower shift left the
+* one-pole envelope model short of the 1 MHz AM gain at slow_cold.
+xrb   gate   VB     VSS    rhigh  w=4u  l=4.2u  b=0
 
 * ---- follower M1, 8 finger groups
 * 800/0.5 um: weak inversion at 25 uA keeps the peak law close to exponential.

@@ -47,9 +47,11 @@ xr2   r1     r2     VSS    rppd   w=8u  l=12.4u  b=0
 xr3   r2     r3     VSS    rppd   w=8u  l=12.4u  b=0
 xr4   r3     T      VSS    rppd   w=8u  l=12.4u  b=0
 
-* ---- reference loop tail, 20 uA
-xrt   rts    VBP    VDD    VDD    sg13_hv_pmos  w=40u  l=4u
-xrtc  rtail  VBPC   rts    VDD    sg13_hv_pmos  w=40u  l=1u
+* ---- reference loop tail, 40 uA
+* The long copy's gate loads G, so the pair's gm sets the loop's speed at
+* low amplitude, where a slow loop lags the envelope model's one pole.
+xrt   rts    VBP    VDD    VDD    sg13_hv_pmos  w=80u  l=4u
+xrtc  rtail  VBPC   rts    VDD    sg13_hv_pmos  w=80u  l=1u
 
 * ---- reference pair, T against X0
 xrt1  rd     T      rtail  rtail  sg13_hv_pmos  w=40u  l=2u
