@@ -778,6 +778,12 @@ for side, sign in (('REF', -1), ('FB', 1)):
         for spare in spares:
             spare.span = (min(ends), max(ends))
 
+    # The first bundle's upper spare runs on to the VSS spine, where it
+    # overlaps the gate bundle's spare. It is the transconductor's only
+    # metal path to the core's VSS.
+    left, right = first['spare_high'].span
+    first['spare_high'].span = (min(left, SPINE * sign - 0.5), max(right, SPINE * sign + 0.5))
+
 
 # ---------------------------------------------------------------- write
 
