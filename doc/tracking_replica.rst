@@ -90,15 +90,15 @@ The loops were judged on the transconductor alone with the schematic bias block,
      - tt
      - fast_hot
    * - Sense, worst point
-     - SENSE_SC
-     - SENSE_TT
-     - SENSE_FH
+     - 67.9 deg at 9.0 MHz, no RF
+     - 65.1 deg at 10.2 MHz, no RF
+     - 62.0 deg at 11.3 MHz, no RF
    * - Reference, worst point
-     - REF_SC
-     - REF_TT
-     - REF_FH
+     - 60.8 deg at 7.9 MHz, 0.6 V peak
+     - 61.4 deg at 8.2 MHz, 0.6 V peak
+     - 62.8 deg at 7.9 MHz, 0.6 V peak
 
-The gain margins are at least GM_MIN dB. The standing current with no RF is 2.3, 3.1 and 4.8 uA at slow_cold, tt and fast_hot on that deck, and the headroom bench prints it on the whole circuit.
+The gain margins are at least 10.3 dB. The standing current with no RF is 2.3, 3.1 and 4.8 uA at slow_cold, tt and fast_hot on that deck, and the headroom bench prints it on the whole circuit.
 
 5. Design failures
 ==================
@@ -110,3 +110,5 @@ With X0 on X the first build's sense loop had 14 degrees of margin with no RF. I
 The long copy's gate capacitance (640 um2 against 80 um2) slowed the reference loop to 0.57, 1.7 and 4.2 MHz at the three operating points with the first sizing of the copy (26/5 um units on a 10 uA tail). The copy's units became 20/4 um, the loop's tail 20 uA, and a 0.6 pF Miller network with a 5.2 kohm zero round Mt holds its crossover near 8 MHz at 0.6 V peak, below the sense loop's, because T's load R returns to S, which the sense loop holds only up to its own crossover.
 
 Input pairs of twice the area (four 40/4 um units a side) would cut the loops' offset share by about 1.4. On the same standalone deck they left the sense loop 48 degrees at tt and 44 degrees at fast_hot with no RF, and 6.2 dB of gain margin at 0.6 V peak, so they were not kept. A larger pair needs a larger tail current and the sense loop's compensation reworked.
+
+A second attempt kept the 40/4 um pairs and raised both tails and the follower's sink to 40 uA, with 16/13 um loop mirrors and both compensation networks reworked. The mirror pole and a resonance of the follower with the larger gate capacitance at S then limited the sense loop, and a 2/1.5 um level shifter, 2.2 pF with a 4.7 kohm zero in the sense loop and 1.35 pF with a 3.6 kohm zero round Mt gave the best balance found. It held at least 62 degrees in the sense loop and 56 in the reference loop at every corner and cut the loops' share on the standalone deck from 0.37 to 0.29 mV at 0.1 V peak, but the sense loop kept only 8.5 to 9.4 dB of gain margin at 0.6 V peak and crossed over 23 to 25 % lower with no RF, so the present circuit was kept.
