@@ -11,7 +11,7 @@ M1 conducts only near the carrier peaks, while the replica M2 carries its tail c
 
 so M2's gate-source voltage rises by n UT ln(I2 / I1), which has the same n UT scale as the error and cancels it to first order. X0 is the level of X with no RF. The bias block makes it on its pin VBS from two groups of M1 whose drains sit at VDD, as M1's do, with their gates at VB and their sources sunk by a cascoded copy of I1 at M1's current density (6.25 uA).
 
-The transconductor holds two local loops across one rppd resistor R of about 1.6 kohm. The sense loop (a PMOS pair of XF against S, a PMOS level shift and an NMOS follower on a 20 uA sink) forces S to XF. The reference loop (a PMOS pair of T against X0 and an NMOS sink Mt) forces T to X0. Mt then carries (XF - X0) / R, and four NMOS units interleaved with Mt's four copy that current into Y. The follower can only source and Mt can only sink, so I2 never falls below I1 + I0. Because the transconductor senses the follower's side, which the servo does not move, the correction is fed forward and no loop closes through ENV.
+The transconductor holds two local loops across one rppd resistor R of about 1.6 kohm. The sense loop (a PMOS pair of XF against S on a 20 uA tail, a PMOS level shift and an NMOS follower on a 20 uA sink) forces S to XF. The reference loop (a PMOS pair of T against X0 on a 40 uA tail and an NMOS sink Mt) forces T to X0. Mt then carries (XF - X0) / R, and four NMOS units interleaved with Mt's four copy that current into Y. The follower can only source and Mt can only sink, so I2 never falls below I1 + I0. Because the transconductor senses the follower's side, which the servo does not move, the correction is fed forward and no loop closes through ENV.
 
 With XF at X0 the loops would have no current to work with, so half a reference unit (a cascoded 5/4 um PMOS off VBP) feeds a standing current I0 of about 2.5 uA into T. Mt and both loops then conduct with no RF, and the copy adds I0 to I2, which lifts ENV about 3 to 5 mV above VB and divides the correction's effective k by 1 + I0 / I1, about 1.1. I0 follows the reference current, as I1 does, so that ratio holds at every corner.
 
@@ -90,15 +90,15 @@ The loops were judged on the transconductor alone with the schematic bias block,
      - tt
      - fast_hot
    * - Sense, worst point
-     - 67.9 deg at 9.0 MHz, no RF
-     - 65.1 deg at 10.2 MHz, no RF
-     - 62.0 deg at 11.3 MHz, no RF
+     - 67.5 deg at 9.6 MHz, no RF
+     - 64.8 deg at 10.8 MHz, no RF
+     - 65.2 deg at 11.7 MHz, no RF
    * - Reference, worst point
-     - 60.8 deg at 7.9 MHz, 0.6 V peak
-     - 61.4 deg at 8.2 MHz, 0.6 V peak
-     - 62.8 deg at 7.9 MHz, 0.6 V peak
+     - 54.8 deg at 12.4 MHz, 0.6 V peak
+     - 54.1 deg at 12.8 MHz, 0.6 V peak
+     - 56.3 deg at 12.4 MHz, 0.6 V peak
 
-The gain margins are at least 10.3 dB. The standing current with no RF is 2.3, 3.1 and 4.8 uA at slow_cold, tt and fast_hot on that deck, and the headroom bench prints it on the whole circuit.
+The gain margins are at least 10.3 dB. The reference loop crosses over at 6.2 MHz at tt and 0.1 V peak, and at 1.7 to 2.0 MHz with no RF, where it only holds the standing current. The standing current with no RF is 2.3, 3.1 and 4.8 uA at slow_cold, tt and fast_hot on that deck, and the headroom bench prints it on the whole circuit.
 
 5. Design failures
 ==================
@@ -112,3 +112,5 @@ The long copy's gate capacitance (640 um2 against 80 um2) slowed the reference l
 Input pairs of twice the area (four 40/4 um units a side) would cut the loops' offset share by about 1.4. On the same standalone deck they left the sense loop 48 degrees at tt and 44 degrees at fast_hot with no RF, and 6.2 dB of gain margin at 0.6 V peak, so they were not kept. A larger pair needs a larger tail current and the sense loop's compensation reworked.
 
 A second attempt kept the 40/4 um pairs and raised both tails and the follower's sink to 40 uA, with 16/13 um loop mirrors and both compensation networks reworked. The mirror pole and a resonance of the follower with the larger gate capacitance at S then limited the sense loop, and a 2/1.5 um level shifter, 2.2 pF with a 4.7 kohm zero in the sense loop and 1.35 pF with a 3.6 kohm zero round Mt gave the best balance found. It held at least 62 degrees in the sense loop and 56 in the reference loop at every corner and cut the loops' share on the standalone deck from 0.37 to 0.29 mV at 0.1 V peak, but the sense loop kept only 8.5 to 9.4 dB of gain margin at 0.6 V peak and crossed over 23 to 25 % lower with no RF, so the present circuit was kept.
+
+The model bench at slow_cold then gave 4.17 mV of agreement on the extracted core, over its limit of 4 mV, where the first build had given 2.86 mV. The transistors' AM gain at 1 MHz was 1.9 % above the model's, whose gain comes from settled plateaus, and the characterisation showed each level still settling by 1 to 2 mV 0.1 us after its step. On the schematic at slow_cold the first build's transconductor with X0 on X gave 2.99 mV and the new one 4.27 mV. Longer characterisation plateaus (4.05 mV), the old AM record (4.27 mV) and a smaller k (4.39 mV) did not help, while a reference loop tail of 40 uA (4.05 mV) and R_B halved to 1.55 kohm (3.94 mV) each did, and both together gave 3.74 mV. Both were kept. On the extracted core the model bench gives 3.71 mV at slow_cold, and the reference loop's margin at 0.6 V peak falls from about 61 to 54 to 56 degrees, with at least 31 dB of gain margin.
