@@ -7,7 +7,7 @@ Birdet matched dual RF envelope detector: datasheet
 
 Birdet measures the envelopes of two RF signals at 800 to 900 MHz and gives their difference as one voltage, ERR = VCM + ENV_REF - ENV_FB. It closes the amplitude-feedback loop of a polar transmitter, where RF_REF comes from the transmit input and RF_FB from the PA output coupler. It is built on IHP SG13G2 with thick-oxide 3.3 V devices only, and runs from 3.0 to 3.6 V over -40 to 105 C. The main figure is the channel-to-channel offset before trim, 1.49 to 1.85 mV sigma on the extracted core at the three corners, against a limit of 4 mV. The IP has no trim.
 
-Each channel is a pseudo-replica peak detector. The input is AC-coupled through 12 pF onto the gate of a large NMOS source follower (M1), biased from VB through 3.1 kohm of rhigh, which charges a 4 pF hold capacitor (X) to the RF peak less its gate-source voltage. A replica follower (M2) with an equal tail carries only DC, and a two-stage Miller servo drives its gate until its source equals the hold node after a carrier filter near 40 MHz. M2's gate is then the envelope (ENV), free of carrier, with M1's gate-source voltage, body effect and drift cancelled to first order. An rppd difference amplifier of gain 1 forms ERR about the 1.5 V reference VCM. A beta-multiplier reference with a start-up circuit biases both channels.
+Each channel is a pseudo-replica peak detector. The input is AC-coupled through 12 pF onto the gate of a large NMOS source follower (M1), biased from VB through 1.55 kohm of rhigh, which charges a 4 pF hold capacitor (X) to the RF peak less its gate-source voltage. A replica follower (M2) with an equal tail carries only DC, and a two-stage Miller servo drives its gate until its source equals the hold node after a carrier filter near 40 MHz. M2's gate is then the envelope (ENV), free of carrier, with M1's gate-source voltage, body effect and drift cancelled to first order. An rppd difference amplifier of gain 1 forms ERR about the 1.5 V reference VCM. M1 conducts only near the carrier peaks, so a one-sided tracking transconductor in each channel adds k n I1 (XF - X0) to M2's tail, which cancels the resulting peak-to-average term to first order. X0, the level of X with no RF, comes from a follower copy of M1 in the bias block. A beta-multiplier reference with a start-up circuit biases both channels.
 
 2. Block diagram
 ================
@@ -23,9 +23,10 @@ The diagram shows one channel in full and the shared parts once.
                                                                              |   M2 gate     diffamp -- ERR
                                                     Y -----------------------+-- M2 source   (rppd, gain 1)
                                                     |                                            |
-                                                 I2 25 uA        RF_FB channel -- ENV_FB --------+ VCM
+                                  I2 = 25 uA + I0 + k n I1 (XF - X0)   RF_FB channel -- ENV_FB --+ VCM
+                                  (tracking transconductor: XF against X0)
  bias: beta multiplier (K = 4, weak inversion), start-up with re-arm, EN buffer,
-       VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator
+       VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator, X0 generator
 
 3. Ports
 ========
@@ -98,7 +99,7 @@ The IP is verified at the three corners of the table below, each with its own su
 5. Electrical characteristics
 =============================
 
-The table below gives the figures at the three corners of Section 4, with RF at 835 MHz from 50 ohm sources, ERR loaded by 2 pF and 50 kohm, and each ENV by 1 pF. Min and max are over the corners, and typ is tt. The offset is the sigma of 30 fixed-seed mismatch samples. Every figure comes from the extracted core, with both tracking transconductors, and the bias block and the difference amplifier as schematics, unless the source column says model. Section 15 names the run behind each source.
+The table below gives the figures at the three corners of Section 4, with RF at 835 MHz from 50 ohm sources, ERR loaded by 2 pF and 50 kohm, and each ENV by 1 pF. Min and max are over the corners, and typ is tt. The offset is the sigma of 30 fixed-seed mismatch samples. Every figure comes from the extracted core, with both tracking transconductors, and the bias block and the difference amplifier as schematics, unless the source column says model or schematic. Section 15 names the run behind each source.
 
 .. list-table::
    :header-rows: 1
@@ -113,139 +114,153 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - Source
    * - ERR offset before trim, sigma
      - equal inputs, 0.1 / 0.6 V peak
-     - 1.87 / 1.87
-     - 2.00 / 1.98
-     - 2.13 / 2.11
+     - @@OFF_MIN@@
+     - @@OFF_TT@@
+     - @@OFF_MAX@@
      - mV
-     - CI (I), records (B)
+     - CI (L), records (M)
    * - Systematic ERR
      - equal inputs, 0.1 to 0.6 V peak
-     - 0.21
-     - 0.37
-     - 0.60
+     - @@SYS_MIN@@
+     - @@SYS_TT@@
+     - @@SYS_MAX@@
      - mV
-     - CI (I, J)
+     - CI (L)
    * - Conversion gain dERR/dA
      - 0.6 and 0.1 V peak, then swapped
-     - 0.864
-     - 0.889
-     - 0.904
+     - @@GAIN_MIN@@
+     - @@GAIN_TT@@
+     - @@GAIN_MAX@@
      - V/V
-     - CI (I)
+     - CI (L)
    * - Conversion gain, device fringe restored
      - as above, pre_layout=1 on every MOS of the extracted core
-     - 0.801
-     - 0.829
-     - 0.848
+     - @@FR_MIN@@
+     - @@FR_TT@@
+     - @@FR_MAX@@
      - V/V
-     - CI (I)
+     - CI (L)
    * - Deviation from best-fit line, continuum
      - 0.1 to 0.6 V peak, eleven amplitudes, worse channel
-     - 0.19
-     - 0.53
-     - 1.13
+     - @@LIN_MIN@@
+     - @@LIN_TT@@
+     - @@LIN_MAX@@
      - % of span
-     - CI (I, J)
+     - CI (L)
    * - Deviation from best-fit line, 51 amplitudes
      - 0.1 to 0.6 V peak, worse channel
      - 0.20
      - 0.57
      - 1.13
      - % of span
-     - model (D)
+     - model (D), first build
    * - ERR settling to 1 %
      - RF_REF 0.1 to 0.6 V step
-     - 0.089
-     - 0.105
-     - 0.125
+     - @@SETT_MIN@@
+     - @@SETT_TT@@
+     - @@SETT_MAX@@
      - us
-     - CI (I)
+     - CI (L)
    * - Carrier ripple on ERR
      - after the step
-     - 0.33
-     - 0.33
-     - 0.34
+     - @@RIP_MIN@@
+     - @@RIP_TT@@
+     - @@RIP_MAX@@
      - mV pp
-     - CI (I)
+     - CI (L)
    * - AM gain of ERR at 1 MHz
      - 3:1 AM, 0.15 to 0.45 V peak
-     - 0.862
-     - 0.884
-     - 0.897
+     - @@AMG_MIN@@
+     - @@AMG_TT@@
+     - @@AMG_MAX@@
      - V/V
-     - CI (I)
+     - CI (L)
    * - AM delay of ERR at 1 MHz
      - as above
-     - 30.6
-     - 36.5
-     - 43.6
+     - @@AMD_MIN@@
+     - @@AMD_TT@@
+     - @@AMD_MAX@@
      - ns
-     - CI (I)
+     - CI (L)
    * - Largest envelope slew followed, falling
      - RF_REF 0.6 to 0.1 V, input-referred
      - 3.76
      - 5.90
      - 9.44
      - V/us
-     - records (C), before the tracking transconductor
+     - records (C), first build
    * - Largest envelope slew followed, rising
      - RF_REF 0.1 to 0.6 V, input-referred
      - 21.5
      - 26.9
      - 31.2
      - V/us
-     - records (C), before the tracking transconductor
+     - records (C), first build
    * - Supply rejection of ERR
      - 100 kHz / 1 MHz / 10 MHz
      - 49.9 / 29.9 / 8.2
      - 51.8 / 31.8 / 9.2
      - 53.4 / 33.5 / 10.2
      - dB
-     - records (C), before the tracking transconductor
+     - records (C), first build
    * - Phase margin, servo loops
      - opened with no RF and with X forced to its 0.6 V peak level, worse
-     - 74.8
-     - 79.4
-     - 83.2
+     - @@PMS_MIN@@
+     - @@PMS_TT@@
+     - @@PMS_MAX@@
      - deg
-     - CI (I)
+     - CI (L)
    * - Phase margin, difference amplifier
      - feedback opened
-     - 64.8
-     - 72.3
-     - 78.0
+     - @@PMD_MIN@@
+     - @@PMD_TT@@
+     - @@PMD_MAX@@
      - deg
-     - CI (I)
+     - CI (L)
    * - Bias start-up after VDD reaches 3.0 V
      - 1 us / 100 us supply ramp
-     - 5.00 / 0
-     - 6.26 / 0
-     - 7.91 / 0
+     - @@ST_MIN@@
+     - @@ST_TTD@@
+     - @@ST_MAX@@
      - us
-     - CI (I)
+     - CI (L)
+   * - X - X0 with no RF
+     - after the supply ramp, both channels
+     - @@X0_MIN@@
+     - @@X0_TTD@@
+     - @@X0_MAX@@
+     - mV
+     - CI (L)
    * - ENV - VB with no RF
      - after every start, both channels
-     - 14.7
-     - 17.2
-     - 19.6
+     - @@ENV_MIN@@
+     - @@ENV_TTD@@
+     - @@ENV_MAX@@
      - mV
-     - CI (I)
+     - CI (L)
+   * - Tracking current with no RF
+     - each channel
+     - @@STAND_MIN@@
+     - @@STAND_TT@@
+     - @@STAND_MAX@@
+     - uA
+     - CI (L), schematic channels
    * - Supply current
      - 3.3 V, 27 C, enabled, 0.6 and 0.1 V peak
-     - 
-     - 1.31
-     - 
+     -  
+     - @@IDD@@
+     -  
      - mA
-     - CI (I)
+     - CI (L)
    * - Supply current, disabled
      - EN low
-     - 2.9
-     - 4.1
-     - 13.5
+     - @@OFFI_MIN@@
+     - @@OFFI_TT@@
+     - @@OFFI_MAX@@
      - nA
-     - CI (I)
+     - CI (L)
 
-Every figure that the specification limits meets its limit as its CI bench measured it in run I. The supply rejection above 1 MHz (Section 6), which has no limit, and the slew and supply-rejection records were not run again after the tracking transconductor was added. The conversion gain reads high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it is 0.829 at tt (Section 10.3).
+Every figure that the specification limits meets its limit as its CI bench measured it in run L. The rows marked first build were not run again after the tracking transconductor was added, and those of records (C) also predate the halved R_B. The conversion gain reads high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it is @@FR_TT@@ at tt (Section 10.3).
 
 6. Supply rejection
 ===================
@@ -335,7 +350,7 @@ The steepest slope of the 1 MHz 3:1 AM test is 0.94 V/us at the input, four time
 8. RF input impedance
 =====================
 
-Each RF pin presents the coupling capacitor in series with M1's gate and the 3.1 kohm bias resistor. The table gives the large-signal impedance of RF_REF (the fundamental of the pin current over the pin voltage) at tt and the three frequencies, and its equivalent parallel resistance and capacitance. RF_FB agrees with RF_REF within 0.3 ohm and 0.001 pF.
+Each RF pin presents the coupling capacitor in series with M1's gate and the bias resistor, which was 3.1 kohm when these records were made and is now 1.55 kohm, so the records below are not those of the present circuit. The table gives the large-signal impedance of RF_REF (the fundamental of the pin current over the pin voltage) at tt and the three frequencies, and its equivalent parallel resistance and capacitance. RF_FB agrees with RF_REF within 0.3 ohm and 0.001 pF.
 
 .. list-table::
    :header-rows: 1
@@ -583,11 +598,11 @@ Crossover and margin are calculated from the fitted delays and checked by a 5 mV
 12. Layout
 ==========
 
-Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell ``core``, 402 x 246 um (99,086 um2), which ``layout/core.py`` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image, also in the shared arrays, where each group of one channel faces its counterpart of the other. The M1 and M2 finger groups share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, so every group type has the same neighbours. The four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield runs between the two C_C blocks.
+Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell ``core``, 422 x 300 um (126,546 um2), which ``layout/core.py`` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image, also in the shared arrays, where each group of one channel faces its counterpart of the other. The M1 and M2 finger groups share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, so every group type has the same neighbours. The four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield runs between the two C_C blocks.
 
-Each channel's tracking transconductor fills the corner beside its C_C block, and FB's is the mirror image of REF's. Its gain resistor (four rppd units side by side) and its two loop capacitors sit between the Miller capacitor and C_H. Above them an NMOS row holds both mirrors, the sink Mt interleaved with its copy Mout (ABBA ABBA between dummies), the 5 uA bias and the follower onto S. The PMOS tails and the level shifter's load follow, then the sense pair (XF against S) and the reference pair (T against X0), each ABBA ABBA between dummies in a well on its own tail. Tracks between the rows carry the drains and gates of the row below and the sources of the row above, and Metal4 columns join them. X0 reaches both transconductors on the VBS track, which crosses the axis above the gate bundle's top spare and carries the pin label.
+Each channel's tracking transconductor fills the corner beside its C_C block, and FB's is the mirror image of REF's. From the bottom, the two zero resistors lie under the gain resistor (four 8/12.4 um rppd units side by side), and an NMOS row holds the sink Mt interleaved with its copy Mout (eight 20/4 um units, ABBA ABBA between dummies), the follower's 20 uA sink and the follower onto S, with both loop capacitors above it between Metal5 and TopMetal1. The PMOS tails, the standing-current source and the level shifter's load follow, then the sense pair (XF against S) and the reference pair (T against X0), each ABBA ABBA between dummies in a well on its own tail, with a well tie between the halves and its loop mirror beside it. Each pair unit is one 40 um finger, because the extracted netlist has a device for every finger. X0 reaches both transconductors on the VBS track, which crosses the axis above the gate bundle's top spare and carries the pin label.
 
-DRC gives zero errors and LVS matches, and the extracted core has 400 devices (run H). Each follower gate carries 116.3 and 116.4 fF of extracted capacitance (RF_REF and RF_FB) against a 100 fF aim, of which about 68 fF is Magic's own capacitance of the sixteen M1 fingers (Follower gate wiring, Section 2). Against the core before the transconductors, each gate gained 0.6 fF in total. The VBS track passes under both TopMetal1 gate risers (0.70 fF to each gate), and the tails of each transconductor's pairs face the outer edge of their C_C block (0.3 fF each). The matched nets of the two channels (gate, X, XF, Y, G, ENV and the transconductors' S and T) differ by at most 0.24 % in extracted capacitance, and the channel match ENV_REF - ENV_FB on the core alone is at most 0.003 mV. The bias block and the difference amplifier are not drawn.
+DRC gives zero errors, LVS matches (226 devices and 16 ports after parallel devices are merged), and the extracted core has 316 MOS devices, against 400 before the redraw (run L). Each follower gate carries @@GW_REF@@ and @@GW_FB@@ fF of extracted capacitance (RF_REF and RF_FB) against a 100 fF aim, of which about 68 fF is Magic's own capacitance of the sixteen M1 fingers (Follower gate wiring, Section 2). The matched nets of the two channels (gate, X, XF, Y, G, ENV and the transconductors' S and T) differ by at most @@WMATCH@@ % in extracted capacitance, and the channel match ENV_REF - ENV_FB on the core alone is at most @@MATCH@@ mV. The bias block and the difference amplifier are not drawn.
 
 .. image:: img/core_layout.png
    :width: 520
@@ -608,15 +623,15 @@ Three faults are planted by ``signoff run`` as ``[[fault]]`` entries, each a pat
    * - diffamp_miller_on_mirror
      - the difference amplifier's Miller capacitors tied to its mirror's diode node
      - phase_margin_diff
-     - 22.7 to 32.2 deg over the corners, run I
+     - @@F1@@, run L
    * - diffamp_feedback_cap
      - the feedback capacitor across R2 entered 180 um wide in place of 18 um
      - model_diff_pole
-     - 2.58 to 3.19 MHz over the corners (agreement 13.8 to 30.7 mV), run I
+     - @@F2@@, run L
    * - gate_route_detour
      - the RF_REF follower gate routed round the core on Metal1, which LVS cannot see
      - core_match
-     - 24.12 mV at 0.6 V peak, run H
+     - @@F3@@, run L
 
 14. Logic
 =========
@@ -654,3 +669,10 @@ Each figure above names one of the runs below. Every run used the extracted core
      - ``.ci/run`` on a clean clone of commit 008342a, the core with both tracking transconductors, with the figures of ``build/signoff/birdet/spec`` (``core.toml`` was not reached). It stopped with SIGNOFF ERROR on two faults of the configuration, mended in the next commit: the staircase at slow_cold passed the 30 minutes that signoff then allowed a deck, and the dip bench's two ENV rows lacked the reason that the deck holds the supply at 3.0 V. Every other row ran and was met.
    * - J
      - The staircase at slow_cold on the mended commit: its deck, as ``signoff sim signoff/birdet.toml staircase --corner slow_cold`` wrote it, run by ngspice directly (828 s of wall time) and measured by the bench's post script. The same bench at fast_hot with its step halved to 25 ps passed signoff's time limit under load, and its direct run had not finished when this datasheet was written, so the step check of the present circuit is not recorded.
+   * - K
+     - The present circuit while it was designed: ``signoff sim signoff/birdet.toml BENCH --corner CORNER`` (extracted core) and ``--schematic`` runs, the k trials of ``doc/tracking_replica.rst`` (Section 2), the standalone loop decks of the transconductor, ``signoff sim signoff/core.toml wiring`` and ``match --corner tt`` on a copy with the layout fault's patch applied (core_match 25.98 mV at 0.6 V peak before the last layout mend).
+   * - L
+     - ``.ci/run`` on a clean clone of commit @@COMMIT@@ with an empty HOME and nothing else running, with the figures of ``build/signoff/birdet/spec`` and ``build/signoff/core/spec``: @@VERDICT_BIRDET@@ for ``birdet.toml`` and @@VERDICT_CORE@@ for ``core.toml``, @@CI_WALL@@ s of wall time and @@CI_CPU@@ CPU minutes.
+   * - M
+     - Records outside CI on the circuits of commit 2c8c6ef, which the later commits change in documents only: the extracted part of ``make offset-corners`` (``signoff sim signoff/birdet.toml offset --corner slow_cold,fast_hot --samples 30``; its schematic part was not run), ``corners/offset_sources.py tracker_loops tracker_copy`` at 0.1 and 0.6 V peak (``make offset-sources`` for the transconductor's sources only, 30 samples each on the schematic at tt), and the staircase at fast_hot with its step halved to 25 ps (``signoff sim signoff/birdet.toml staircase --corner fast_hot --at step=25p``).
+

@@ -64,7 +64,7 @@ The plan was reviewed before any design work, by hand calculation from the requi
    * - DR10
      - rhigh at res wcs and -40 C makes R_B C_C 0.28 us at slow_cold.
      - minor
-     - R_B of 3.1 kohm with 12 pF, 58 ns at slow_cold.
+     - R_B of 3.1 kohm with 12 pF, 58 ns at slow_cold, later halved to 1.55 kohm for the model's agreement (``doc/tracking_replica.rst``, Section 5).
      - step bench at slow_cold prints gate_shift_mv, the mean gate shift from VB 200 ns after the step: 2.5 mV.
    * - C1
      - VB charged at 3.1 uA through 224 kohm takes about 40 us to settle, and the start-up figure watched only the reference current.

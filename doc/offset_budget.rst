@@ -199,28 +199,33 @@ On the schematic the stretch goal of 2 mV is missed by 0.003 mV at 0.6 V peak (2
 6. The tracking transconductor's terms
 ======================================
 
-Each channel's tracking transconductor adds (XF - X0) / R to the replica's tail, so any error in that current moves ENV by n UT times its share of I2. Its input pairs reach ENV as a voltage offset scaled by that share, and the ratio of the sink Mt to its copy Mout, and the resistor, as a gain error of the tracking current. The input offset weighs most at 0.1 V peak, where I2 is smallest, and the copy's ratio at 0.6 V peak, where the tracking current is most of I2. With X0 below X (``doc/tracking_replica.rst``, Section 4) the tracking current is already about 40 % of I2 at 0.1 V peak, so both terms show there. The terms below were found as in Section 4, at tt and 0.1 V peak on the schematic, with 30 samples each, by ``corners/offset_sources.py tracker_pairs tracker_copy --amp 0.1 -j 4`` on the circuits of commit 0a40b23.
+Each channel's tracking transconductor adds (XF - X0) / R to the replica's tail, so any error in that current moves ENV by n UT times its share of I2. An input offset of either local loop moves S or T, so it reaches ENV times w = n UT / (R I2), the correction's own slope, which is about 0.55 at 0.1 V peak with the present k (``doc/tracking_replica.rst``, Section 2). The ratio of the sink Mt to its copy Mout and the resistor's match reach ENV as n UT times their relative error, which weighs most at 0.6 V peak, where the tracking current is most of I2. The same w raises the draws of M1 and its tail at 0.1 V peak, because they move XF. The shares below were found as in Section 4, at tt on the schematic with 30 samples each, by ``corners/offset_sources.py tracker_loops tracker_copy --amp AMP`` on the circuits of commit 2c8c6ef (run M of the datasheet). The first build's figures (commit 0a40b23, at 0.1 V peak) are given beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 24 24
+   :widths: 40 12 16 16 16
 
    * - Source
      - Instances
-     - Budget (mV)
-     - Schematic (mV)
-   * - Transconductor input pairs and their mirrors (sense and reference loops)
-     - 20
-     - 0.3
+     - 0.1 V peak (mV)
+     - 0.6 V peak (mV)
+     - First build, 0.1 V peak (mV)
+   * - Input pairs, loop mirrors and the standing-current source (both loops)
+     - 22
+     - @@LOOPS01@@
+     - @@LOOPS06@@
      - 0.44
    * - Sink, copy and gain resistor
      - 12
-     - 0.3 (k matched to 1 %)
+     - @@COPY01@@
+     - @@COPY06@@
      - 0.66
    * - Both, root-sum-square
-     - 32
-     - 0.42
+     - 34
+     - @@TRK01@@
+     - @@TRK06@@
      - 0.79
 
-The whole circuit on the extracted core (run I of the datasheet, 30 samples at tt, the same seeds as before) gives 2.00 and 1.98 mV at 0.1 and 0.6 V peak, against 1.60 and 1.70 mV before the transconductor, so the transconductor adds about 1.2 and 1.0 mV in quadrature there. The copy is the larger term. Mt and Mout are four interleaved 10/1 um units each, which carry about 5 to 60 uA apiece in weak and moderate inversion, where a threshold draw of about 2 mV an instance moves the ratio by several percent. Longer units (L of 4 um with four times the width) would cut that term by about half and add gate capacitance to the reference loop, which would then need its compensation checked again, so the change is left for the next revision of the transconductor. The stretch goal of 2 mV is met by 0.003 mV at 0.1 V peak.
+The aim for the whole transconductor is 0.35 mV. The long copy (eight 20/4 um units) and the wide gain resistor took their term from 0.66 mV to @@COPY01@@ mV at 0.1 V peak. The loops' term rose, because the standing current that divided the first build's effective k by about 1.7 is gone, and w rose with the effective k. The loops' input pairs (four 40/2 um units a side) are the larger part, and pairs of twice the area could not keep the sense loop's margins (``doc/tracking_replica.rst``, Section 5), so the term stays over its aim and is pending with its figure.
 
+The whole circuit on the extracted core gives @@OFF_TT@@ mV at tt (run L) and @@OFF_SC@@ and @@OFF_FH@@ mV at slow_cold and fast_hot (run M) at 0.1 / 0.6 V peak, against 2.00 / 1.98, 1.87 / 1.87 and 2.13 / 2.11 mV with the first build's transconductor.

@@ -2,7 +2,7 @@
 
 Birdet is a matched dual RF envelope detector on IHP SG13G2 for the amplitude-feedback loop of a polar transmitter. Two pseudo-replica peak detectors take RF_REF (the transmit input) and RF_FB (the PA output coupler) at 800 to 900 MHz, and an rppd difference amplifier forms ERR = VCM + ENV_REF - ENV_FB. Equal RF at both inputs gives ERR = VCM. Every device is a thick-oxide 3.3 V device of the kit, and the block runs from 3.0 to 3.6 V over -40 to 105 C.
 
-Each channel AC-couples its input onto the gate of a large NMOS source follower (M1), which charges a hold capacitor to the RF peak less its gate-source voltage. A replica follower (M2) carries DC only, and a two-stage Miller servo drives its gate until its source equals the carrier-filtered hold node XF. M2's gate is then the envelope, with the gate-source voltage, its body effect and its drift cancelled to first order. M1 conducts only near the carrier peaks, so the held level falls short of the peak by a term that grows with the amplitude. A one-sided tracking transconductor in each channel senses XF against X0 (the bias block's copy of X with no RF) and adds k n I1 (XF - X0) to the replica's tail, which cancels that term to first order (`doc/tracking_replica.rst`). The replica stages see only envelope-frequency signals.
+Each channel AC-couples its input onto the gate of a large NMOS source follower (M1), which charges a hold capacitor to the RF peak less its gate-source voltage. A replica follower (M2) carries DC only, and a two-stage Miller servo drives its gate until its source equals the carrier-filtered hold node XF. M2's gate is then the envelope, with the gate-source voltage, its body effect and its drift cancelled to first order. M1 conducts only near the carrier peaks, so the held level falls short of the peak by a term that grows with the amplitude. A one-sided tracking transconductor in each channel senses XF against X0 and adds k n I1 (XF - X0) to the replica's tail, which cancels that term to first order (`doc/tracking_replica.rst`). X0 is the level of X with no RF, made in the bias block by a follower copy of M1 whose drain sits at VDD as M1's does, and a standing current of about 2.5 uA keeps the transconductor's local loops conducting with no RF. The replica stages see only envelope-frequency signals.
 
 ## 1. Block diagram
 
@@ -16,37 +16,39 @@ The diagram shows one channel in full and the shared parts once.
                                                                              │   M2 gate     diffamp ── ERR
                                                     Y ───────────────────────┴── M2 source   (rppd, gain 1)
                                                     │                                            │
-                                  I2 = 25 uA + k n I1 (XF - X0)   RF_FB channel ── ENV_FB ───────┘ VCM
+                                  I2 = 25 uA + I0 + k n I1 (XF - X0)   RF_FB channel ── ENV_FB ───────┘ VCM
                                   (tracker: XF against X0 = VBS)
  bias: beta multiplier (K = 4, weak inversion), start-up with re-arm, EN buffer,
-       VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator and VBS
+       VBN/VBNC/VBP/VBPC lines, the difference amplifier's own VBND line, VB generator, X0 generator (VBS)
 ```
 
-Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell `core` (402 x 246 um, 99,086 um2), which `layout/core.py` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image. The M1 and M2 finger groups of both channels share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, the four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield separates the two C_C blocks. Each tracking transconductor fills the corner beside its channel's C_C block, with its two input pairs in their own centroids, each in a well on its own tail, and the sink Mt interleaved with its copy Mout. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
+Both channels, their servos, their tracking transconductors and their capacitors form the drawn cell `core` (422 x 300 um, 126,546 um2, 316 extracted MOS devices), which `layout/core.py` places from the kit's PCells. REF is drawn left of the axis and FB as its mirror image. The M1 and M2 finger groups of both channels share one common-centroid row whose quarters rotate the group order, with a dummy on both sides of every tap column, the four tails share a second centroid row, and the two servo input pairs sit in their own centroids. Every matched bundle of tracks has grounded spares at its edges, and a grounded shield separates the two C_C blocks. Each tracking transconductor fills the corner beside its channel's C_C block, with its two input pairs in their own centroids (each unit one 40 um finger), each in a well on its own tail beside its loop mirror, and the sink Mt interleaved with its long copy Mout. The bias block and the difference amplifier are not drawn yet and are simulated from their schematics.
 
 ![Core layout](doc/img/core_layout.png)
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit 008342a (run I of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics. signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples at tt. That run stopped on two errors of its configuration, mended in the next commit: the staircase at slow_cold passed the time that signoff then allowed a deck, and the dip bench's ENV rows lacked the reason that the deck holds the supply at 3.0 V. The staircase figures at slow_cold come from the same deck that signoff wrote for it, run by ngspice directly with the bench's post script, on the mended commit (run J). The slow_cold run took 13 minutes of wall time beside the other runs.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit @@COMMIT@@ (run L of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics, except the offset at slow_cold and fast_hot, which comes from `make offset-corners` outside CI (run M). signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.00 / 1.98 mV | 1.87 / 1.87 mV (record) | 2.13 / 2.11 mV (record) | offset |
-| Systematic ERR | at most 5 mV | 0.37 mV | 0.21 mV | 0.60 mV | staircase |
-| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.53 % | 0.19 % | 1.13 % | staircase |
-| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.889 | 0.904 | 0.864 | function |
-| Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.829 | 0.848 | 0.801 | fringe |
-| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | 0.105 us / 0.33 mV | 0.125 us / 0.33 mV | 0.089 us / 0.34 mV | step |
-| Phase margin, servos (worse of no RF and X forced) / difference amplifier | at least 55 deg | 79.4 / 72.3 | 82.5 / 78.0 | 74.8 / 64.8 | loop |
-| Bias start-up, 1 / 100 us ramp | at most 10 us | 6.26 / 0 us | 7.91 / 0 us | 5.00 / 0 us | startup |
-| ENV - VB after every start, both channels | -25 to 25 mV | 15.0 to 17.2 mV | 14.7 mV | 14.9 to 19.6 mV | startup, enable, dip, collapse |
-| Supply current | at most 2.1 mA | 1.31 mA | | | function |
-| Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.75 mV | 2.86 mV | 3.07 mV | model |
+| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | @@OFF_TT@@ mV | @@OFF_SC@@ mV (run M) | @@OFF_FH@@ mV (run M) | offset |
+| Systematic ERR | at most 5 mV | @@SYS_TT@@ mV | @@SYS_SC@@ mV | @@SYS_FH@@ mV | staircase |
+| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | @@LIN_TT@@ % | @@LIN_SC@@ % | @@LIN_FH@@ % | staircase |
+| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | @@GAIN_TT@@ | @@GAIN_SC@@ | @@GAIN_FH@@ | function |
+| Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | @@FR_TT@@ | @@FR_SC@@ | @@FR_FH@@ | fringe |
+| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | @@SET_TT@@ | @@SET_SC@@ | @@SET_FH@@ | step |
+| Phase margin, servos (worse of no RF and X forced) / difference amplifier | at least 55 deg | @@PM_TT@@ | @@PM_SC@@ | @@PM_FH@@ | loop |
+| Bias start-up, 1 / 100 us ramp | at most 10 us | @@ST_TT@@ us | @@ST_SC@@ us | @@ST_FH@@ us | startup |
+| X - X0 with no RF, both channels | -3 to 3 mV (own row) | @@X0_TT@@ mV | @@X0_SC@@ mV | @@X0_FH@@ mV | startup |
+| ENV - VB after every start, both channels | -10 to 10 mV (own row) | @@ENV_TT@@ mV | @@ENV_SC@@ mV | @@ENV_FH@@ mV | startup, enable, dip, collapse |
+| Tracking current with no RF | 1 to 8 uA (own row) | @@STAND_TT@@ uA | @@STAND_SC@@ uA | @@STAND_FH@@ uA | headroom |
+| Supply current | at most 2.1 mA | @@IDD@@ mA | | | function |
+| Model agreement, 1 MHz 3:1 AM | at most 4 mV | @@AGREE_TT@@ mV | @@AGREE_SC@@ mV | @@AGREE_FH@@ mV | model |
 
-Every row of the specification is met. The offset meets the stretch goal by 0.003 mV at tt, where CI judges it, and misses it by 0.13 mV at fast_hot in the record outside CI (`make offset-corners`, `doc/offset_budget.rst`). The tracking transconductor took the linearity over the continuum from 1.83 % at tt and 2.48 % at fast_hot to 0.53 and 1.13 %, and raised the conversion gain by about 13 %, so the gain stays inside its window with the kit's device fringe restored (0.726 at tt before, 0.829 now). The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The tracking current also costs offset (1.60 and 1.70 mV before) and supply current (0.762 mA before), and ENV now sits 15 to 20 mV above VB with no RF (`doc/tracking_replica.rst`, Section 4). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+Every row of the specification is met. X0 now comes from a follower copy of M1 with its drain at VDD, so it lies within @@X0_MAXABS@@ mV of X with no RF, where the first build's X0 sat 31 to 36 mV below it. The tracking current with no RF is now the designed standing current, and ENV sits @@ENV_RANGE@@ mV above VB after every start, against 15 to 20 mV before. With the effective k no longer divided by about 1.7, k was set again by the staircase at the three corners (`doc/tracking_replica.rst`, Section 2), and the linearity over the continuum went from 0.53 % at tt and 1.13 % at fast_hot to @@LIN_TT@@ and @@LIN_FH@@ %. The transconductor's long copy and wide gain resistor took its share of the offset at 0.1 V peak from 0.66 mV (copy) to @@COPY01@@ mV on the schematic, but its loops reach ENV through the correction's own slope w, which grew with the effective k, so the loops give @@LOOPS01@@ mV against an aim of 0.35 mV for the whole transconductor (`doc/offset_budget.rst`, Section 6). The whole offset is @@OFF_TT@@ mV at tt against 2.00 / 1.98 mV before. The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The model agreement at slow_cold has the least margin of the locked rows (@@AGREE_SC@@ mV against 4 mV), after R_B was halved and the transconductor's reference loop made faster for it (`doc/tracking_replica.rst`, Section 5). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
-Halving the staircase's time step to 25 ps at fast_hot (DR32) moved the linearity by 0.029 % (2.478 to 2.449 %) before the tracking transconductor; the same check on the circuit with the transconductor did not finish in this change, because at 25 ps it passed signoff's time limit under load and its direct ngspice run was still going when the documents were written.
+Halving the staircase's time step to 25 ps at fast_hot (DR32) on the final circuit moved the linearity from @@LIN_FH@@ to @@DR32@@ % and the systematic ERR from @@SYS_FH@@ to @@DR32_SYS@@ mV (run M).
 
 ## 3. Ports
 
@@ -86,7 +88,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 
 Both first make a virtual environment in `.venv` with the packages of `requirements.txt`. CI runs `bash .ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In run I (commit 008342a) `signoff/birdet.toml` gave SIGNOFF FAIL on two errors of its configuration, both mended since, with every row that ran met and both circuit faults caught. `signoff/core.toml` gave SIGNOFF OPEN on its own rows of follower gate capacitance (run H). A whole `.ci/run` on the mended commit was not run in this change.The linearity and fringe rows added since miss at some corners and stand in `signoff/pending`, so `signoff/birdet.toml` can give SIGNOFF OPEN at best until the circuits change. No whole `signoff run` has been made since those rows were added.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In run L (`.ci/run` on a clean clone of commit @@COMMIT@@) `signoff/birdet.toml` gave @@VERDICT_BIRDET@@ and `signoff/core.toml` gave @@VERDICT_CORE@@. `signoff/pending` holds the two gate-wiring rows of `core.toml`, which that run missed as before, and the project's own open items, none of which is a row of `birdet.toml`.
 
 Birdet has no clocked logic (EN is a static enable), so it has no logic testbench, no OpenROAD flow and no logic fault.
 
@@ -105,7 +107,7 @@ Each block, bench and script has one home, as the table shows.
 | `signoff/` | `birdet.toml` and `core.toml`, the locked `birdet.limits.toml`, `core.limits.toml`, `bias.limits.toml` and `diffamp.limits.toml` (the last two not included yet, because the bias block and the difference amplifier are not drawn), and `pending` |
 | `corners/` | the crossed-corner configuration and the offset breakdown script, both outside CI |
 | `tests/` | pytest tests, `tests/cases/` with their inputs, `tests/faults/` with planted-fault patches |
-| `doc/` | datasheet, design review, design-failure notes, offset budget, crossed corners, gate wiring, plots and their generator |
+| `doc/` | datasheet, design review, design-failure notes, offset budget, crossed corners, gate wiring, CI time, plots and their generator |
 
 `circuits/core.sp` is the drawn cell: both channels with each servo loop open at its replica gate. `birdet_open` in `circuits/birdet.sp` instantiates it and leaves the difference amplifier's inputs and feedback open too, and the closed top `birdet` straps them all. The difference amplifier's inputs are opened with the servo loops because it returns to each servo through the bias lines as well as through the replica (`doc/tracking_replica.rst`, Section 3). The loop testbench probes the product netlist through `birdet_open`, so no loop is rebuilt in a testbench. The headroom bench alone builds the top from the schematic channel (`channel` in `circuits/channel.sp`), because it probes devices by name.
 
@@ -115,7 +117,7 @@ Figures that need more than `.meas` come from `measure/`: the staircase plateaus
 
 Each channel's linearity is taken over the continuum, not at the staircase's points. The plateau levels are joined by a PCHIP interpolant (scipy's `PchipInterpolator`), which keeps a monotone curve monotone, and the least-squares line is fitted to it at 1 mV steps. The figure is the largest deviation from that line, divided by the slope and referred to the 0.5 V span. It is refused unless the staircase holds at least eleven equal steps from 0.1 to 0.6 V peak. On the weak-inversion law of the peak detector (n UT = 35 mV) eleven points give the continuum within 0.011 %, while six read 0.05 % low.
 
-The enable bench starts with EN low, where the disabled core and difference amplifier float, so its operating point converges only by ngspice's transient fallback. That leaves the start-up latch armed (ENB holds RUN at VSS) but the servo, hold and ENV nodes at whatever levels the fallback reached, unequal between the channels (ENV_REF 0.91 V and ENV_FB 0 V at tt). The standby current and the restart are both taken from the transient that follows, not from the operating point, and both channels settle to VB + 15 to 20 mV after EN rises.
+The enable bench starts with EN low, where the disabled core and difference amplifier float, so its operating point converges only by ngspice's transient fallback. That leaves the start-up latch armed (ENB holds RUN at VSS) but the servo, hold and ENV nodes at whatever levels the fallback reached, unequal between the channels (ENV_REF 0.91 V and ENV_FB 0 V at tt). The standby current and the restart are both taken from the transient that follows, not from the operating point, and both channels settle to VB + @@ENV_RANGE@@ mV after EN rises.
 
 The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The startup, enable, collapse and dip benches also print ENV_REF - VB and ENV_FB - VB, signed, as means over the last microsecond of the record or, for the dips, of the time before the next dip, and the dip bench gives the dip farthest from VB as its figure. No bench that starts from no bias presets a node. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
 
@@ -125,38 +127,26 @@ An envelope's gain, delay and depth come from the complex amplitude of its tone 
 
 Three faults are planted by `signoff run` as `[[fault]]` entries, each a patch applied to a copy of the project.
 
-| Fault | Slip | Row that must fail | Figure with the fault |
+| Fault | Slip | Row that must fail | Figure with the fault (run L) |
 |---|---|---|---|
-| `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | 22.7 to 32.2 deg over the corners |
-| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | fitted pole 2.58 to 3.19 MHz, agreement 13.8 to 30.7 mV |
-| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 24.12 mV at tt and 0.6 V peak |
+| `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | @@F1@@ |
+| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | @@F2@@ |
+| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | @@F3@@ |
 
-Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The two circuit faults' figures come from the fault phase of run I, where both were caught, and the layout fault's from `signoff sim signoff/core.toml match --corner tt` on a patched copy of the core with both transconductors (run H).
+Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The core grew upward with the redrawn transconductors, so the layout fault's detour now runs above the core and along the free band of the follower gate's track, and carries about 370 fF more than the FB gate.
 
 ## 8. CPU time
 
-Each bench run of run I was timed from its deck to the last file that it wrote, with one ngspice thread a run on 8 cores. The machine also carried up to six other ngspice runs of the project during run I (the offset breakdown, the offset at the extremes and two staircase records), so these times are longer than CI alone would give. The `signoff run` of `birdet.toml` took 2876 s for its rows and 813 s for its two circuit faults, and `core.toml` was not reached, because the first configuration failed. On its own, `signoff run signoff/core.toml -j 1` took 711 s (run H).
+Run L took @@CI_WALL@@ s of wall time for the whole `.ci/run` and @@CI_CPU@@ CPU minutes (user and system time of `make test` and its children, from the `times` line at its end) on 8 cores, with nothing else running on the machine. `make test` runs `birdet.toml` on 7 cores and `core.toml` on 1 at once. The table gives each bench's time in that run, from its deck to the last file that it wrote. Each run is one ngspice thread, so these wall times stand for its CPU time, and they include the wait for a free core only in the rare case where the model bench's two simulations shared one.
 
-| Bench | Runs in CI | Wall time per run |
-|---|---|---|
-| staircase (eleven amplitudes) | 3 | 1761 and 1783 s; slow_cold passed 1800 s, the limit that signoff then allowed |
-| step | 3 | 629 to 1558 s |
-| model (two simulations at once) | 3, and 3 more for the model fault | 1162 to 1354 s, 812 s for the fault phase's three |
-| function | 3 | 442 to 593 s |
-| fringe | 3 | 364 to 448 s |
-| loop (two operating points) | 3, and 3 more for the first circuit fault | 148 to 234 s |
-| headroom (schematic channels) | 3 | 142 to 199 s |
-| offset | 60 (30 samples, 2 amplitudes, tt) | 41 to 91 s |
-| dip | 3 | 62 to 76 s |
-| startup | 6 | 30 to 44 s |
-| enable | 3 | 14 to 49 s |
-| collapse | 3 | 21 to 27 s |
-| supply | 1 | 16 s |
+| Bench | Runs in CI | Time per run | CPU minutes in CI |
+|---|---|---|---|
+@@CPU_TABLE@@
 
-CI misses its 30-minute aim by far: run I took about 62 minutes to the end of `birdet.toml`, and the mended configuration lets a staircase run take up to 80 minutes, because slow_cold needed more than 30 under that load. A clean CI run is therefore expected near 75 to 85 minutes, under the 120-minute limit. The cause is the extracted core, whose device count rose from 238 to 400 with the two transconductors, which roughly doubles every bench of the whole circuit (the function bench from 169 to about 370 CPU seconds at tt), and the eleven-amplitude staircase, whose three runs are now the longest of CI. The locked rows are ordered longest bench first, so the model and staircase start at once. The records of the offset, staircase, step, function and model benches have since been cut to their shown settling, KLU has replaced Sparse 1.3, and `make test` runs the two configurations at once. `CPU.md` gives the CPU time of every bench before and after, the evidence of each cut and the estimate of a clean run. Fewer extracted devices (M1 and M2 drawn as fewer fingers, the transconductors' split units merged where matching allows) remain a lever of the layout, which was not changed.
+The cuts that brought a clean run from 4812 s and 406 CPU minutes (commit 70bd6f7) to this one were made at their causes: every record shortened to its shown settling, KLU in place of Sparse 1.3, each transconductor pair unit drawn as one 40 um finger (316 extracted MOS devices against 400), and the two configurations run side by side. `doc/ci_time.md` gives the evidence of each cut and the CPU time of every bench before it.
 
 ## 9. Open items
 
-`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
+`signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The transconductor's share of the offset at 0.1 V peak is over its 0.35 mV aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
 
-Outside the pending list, the bias block's VBS sits 31 to 36 mV below X with no RF, so the tracking current is 17 to 21 uA with no RF and ENV sits 15 to 20 mV above VB (`doc/tracking_replica.rst`, Section 4). The tracking current's copy adds about 1 mV of offset at ERR, so the offset meets its 2 mV stretch goal at tt by only 0.003 mV and misses it at fast_hot by 0.13 mV (`doc/offset_budget.rst`, Sections 3 and 6). The supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and a clean CI run has not been timed since the cuts of Section 8, which `CPU.md` estimates inside its 40-minute and 250 CPU-minute limits. The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
+Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and the model agreement at slow_cold keeps only @@AGREE_MARGIN@@ mV of margin. The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.

@@ -62,7 +62,7 @@ The table below gives the CPU time after the cuts. Rows marked measured come fro
 | pytest, layout and model | 45 | 1 | 0.8 | as before |
 | Total | | | 235 | |
 
-A clean CI run is therefore estimated at about 235 CPU minutes. With `birdet.toml` on 7 cores it should take about 35 minutes of wall time, and the longest single run (the staircase at slow_cold, 12 CPU minutes) no longer sets it. Every figure above was taken beside 6 to 12 other ngspice runs, which lengthened the function bench by about 65 % against DR36, so a run on an idle machine should come out shorter. A whole `.ci/run` was not made after the cuts.
+A clean CI run is therefore estimated at about 235 CPU minutes. With `birdet.toml` on 7 cores it should take about 35 minutes of wall time, and the longest single run (the staircase at slow_cold, 12 CPU minutes) no longer sets it. Every figure above was taken beside 6 to 12 other ngspice runs, which lengthened the function bench by about 65 % against DR36, so a run on an idle machine should come out shorter. These estimates were made before the transconductors were redrawn (316 extracted MOS devices in place of 400), and the README, Section 8, gives the CPU time of every bench in the clean run of the final circuit (run L of the datasheet).
 
 ## 5. Not cut
 
@@ -76,4 +76,4 @@ The runs below were left as they were, or could not be shown.
 | match bench (`core.toml`) and loop transient | Not shortened, because no slow_cold record of them was taken. |
 | slow_cold and fast_hot | The offset, function and model cuts were shown at tt only, and no cut was checked at fast_hot. The staircase and step benches were checked at tt and slow_cold. |
 | KLU alone on the staircase | The slow_cold staircase was run with the new record and KLU together, against the full record with Sparse 1.3. |
-| extracted device count | The 400 MOS and 668 capacitors of the extracted core set the cost of every step. Merging fingers belongs to the layout, which was not changed here. |
+| extracted device count | The 400 MOS and 668 capacitors of the extracted core set the cost of every step. The layout was not changed here. The transconductors' redraw later drew each pair unit as one 40 um finger, which left 316 MOS. |
