@@ -143,7 +143,7 @@ Run L took @@CI_WALL@@ s of wall time for the whole `.ci/run` and @@CI_CPU@@ CPU
 |---|---|---|---|
 @@CPU_TABLE@@
 
-The cuts that brought a clean run from 4812 s and 406 CPU minutes (commit 70bd6f7) to this one were made at their causes: every record shortened to its shown settling, KLU in place of Sparse 1.3, each transconductor pair unit drawn as one 40 um finger (316 extracted MOS devices against 400), and the two configurations run side by side. `doc/ci_time.md` gives the evidence of each cut and the CPU time of every bench before it.
+The cuts that brought a clean run from 4812 s and 406 CPU minutes (commit 70bd6f7) to this one were made at their causes: every record shortened to its shown settling, each transconductor pair unit drawn as one 40 um finger (316 extracted MOS devices against 400), and the two configurations run side by side. `doc/ci_time.md` gives the evidence of each cut and the CPU time of every bench before it. KLU in place of Sparse 1.3 saved 20 to 30 % of every bench, but it failed the operating point of 5 of 30 mismatch samples of the offset bench, which Sparse 1.3 solves, so the default solver stays.
 
 ## 9. Open items
 

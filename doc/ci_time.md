@@ -77,3 +77,8 @@ The runs below were left as they were, or could not be shown.
 | slow_cold and fast_hot | The offset, function and model cuts were shown at tt only, and no cut was checked at fast_hot. The staircase and step benches were checked at tt and slow_cold. |
 | KLU alone on the staircase | The slow_cold staircase was run with the new record and KLU together, against the full record with Sparse 1.3. |
 | extracted device count | The 400 MOS and 668 capacitors of the extracted core set the cost of every step. The layout was not changed here. The transconductors' redraw later drew each pair unit as one 40 um finger, which left 316 MOS. |
+
+## 6. KLU withdrawn
+
+KLU was later withdrawn from both configurations. In the offset breakdown of the final circuit (`corners/offset_sources.py tracker_loops --amp 0.1`, 30 samples on the schematic at tt) it failed the operating point of samples 4, 7, 8, 21 and 26 (gmin and source stepping failed, then "timestep too small" at the initial point), and the extracted offset bench at slow_cold failed alike in several samples. Sample 4's deck, run again with Sparse 1.3 and nothing else changed, converged. The two samples that the comparison above used had converged with both solvers. The CPU times of Section 4 that rest on KLU are therefore low by its 20 to 30 %, and the README, Section 8, gives the times of the final circuit with Sparse 1.3.
+
