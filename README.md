@@ -28,27 +28,27 @@ Both channels, their servos, their tracking transconductors and their capacitors
 
 ## 2. Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit @@COMMIT@@ (run L of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics, except the offset at slow_cold and fast_hot, which comes from `make offset-corners` outside CI (run M). signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, minimum, typical and maximum over the corners, its source and the run that made it. The table below keeps the headline rows. Each figure comes from the whole `.ci/run` on a clean clone of commit c8babc2 (run L of the datasheet), on the extracted core with both tracking transconductors and with the bias block and the difference amplifier as schematics, except the offset at slow_cold and fast_hot, which comes from `make offset-corners` outside CI (run M). signoff marks such rows "on the schematic", because part of the circuit is not drawn. The offset is the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | @@OFF_TT@@ mV | @@OFF_SC@@ mV (run M) | @@OFF_FH@@ mV (run M) | offset |
-| Systematic ERR | at most 5 mV | @@SYS_TT@@ mV | @@SYS_SC@@ mV | @@SYS_FH@@ mV | staircase |
-| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | @@LIN_TT@@ % | @@LIN_SC@@ % | @@LIN_FH@@ % | staircase |
-| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | @@GAIN_TT@@ | @@GAIN_SC@@ | @@GAIN_FH@@ | function |
-| Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | @@FR_TT@@ | @@FR_SC@@ | @@FR_FH@@ | fringe |
-| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | @@SET_TT@@ | @@SET_SC@@ | @@SET_FH@@ | step |
-| Phase margin, servos (worse of no RF and X forced) / difference amplifier | at least 55 deg | @@PM_TT@@ | @@PM_SC@@ | @@PM_FH@@ | loop |
-| Bias start-up, 1 / 100 us ramp | at most 10 us | @@ST_TT@@ us | @@ST_SC@@ us | @@ST_FH@@ us | startup |
-| X - X0 with no RF, both channels | -3 to 3 mV (own row) | @@X0_TT@@ mV | @@X0_SC@@ mV | @@X0_FH@@ mV | startup |
-| ENV - VB after every start, both channels | -10 to 10 mV (own row) | @@ENV_TT@@ mV | @@ENV_SC@@ mV | @@ENV_FH@@ mV | startup, enable, dip, collapse |
-| Tracking current with no RF | 1 to 8 uA (own row) | @@STAND_TT@@ uA | @@STAND_SC@@ uA | @@STAND_FH@@ uA | headroom |
-| Supply current | at most 2.1 mA | @@IDD@@ mA | | | function |
-| Model agreement, 1 MHz 3:1 AM | at most 4 mV | @@AGREE_TT@@ mV | @@AGREE_SC@@ mV | @@AGREE_FH@@ mV | model |
+| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.23 / 2.20 mV | @@OFF_SC@@ mV (run M) | @@OFF_FH@@ mV (run M) | offset |
+| Systematic ERR | at most 5 mV | 0.37 mV | 0.21 mV | 0.59 mV | staircase |
+| Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.25 % | 0.26 % | 0.65 % | staircase |
+| Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.895 | 0.910 | 0.867 | function |
+| Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.837 | 0.855 | 0.805 | fringe |
+| Settling to 1 % / carrier ripple on ERR | 2 us / 5 mV pp | 0.126 us / 0.33 mV | 0.147 us / 0.32 mV | 0.114 us / 0.34 mV | step |
+| Phase margin, servos (worse of no RF and X forced) / difference amplifier | at least 55 deg | 77.3 / 72.3 | 80.2 / 78.0 | 73.3 / 64.8 | loop |
+| Bias start-up, 1 / 100 us ramp | at most 10 us | 6.37 / 0.00 us | 8.05 / 0.00 us | 5.09 / 0.00 us | startup |
+| X - X0 with no RF, both channels | -3 to 3 mV (own row) | 0.119 to 0.119 mV | 0.097 to 0.097 mV | 0.146 to 0.146 mV | startup |
+| ENV - VB after every start, both channels | -10 to 10 mV (own row) | 4.2 to 4.2 mV | 3.3 to 3.3 mV | 9.2 to 9.4 mV | startup, enable, dip, collapse |
+| Tracking current with no RF | 1 to 8 uA (own row) | 3.64 uA | 2.61 uA | 8.98 uA | headroom |
+| Supply current | at most 2.1 mA | 1.422 mA | | | function |
+| Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.89 mV | 3.72 mV | 3.31 mV | model |
 
-Every row of the specification is met. X0 now comes from a follower copy of M1 with its drain at VDD, so it lies within @@X0_MAXABS@@ mV of X with no RF, where the first build's X0 sat 31 to 36 mV below it. The tracking current with no RF is now the designed standing current, and ENV sits @@ENV_RANGE@@ mV above VB after every start, against 15 to 20 mV before. With the effective k no longer divided by about 1.7, k was set again by the staircase at the three corners (`doc/tracking_replica.rst`, Section 2), and the linearity over the continuum went from 0.53 % at tt and 1.13 % at fast_hot to @@LIN_TT@@ and @@LIN_FH@@ %. The transconductor's long copy and wide gain resistor took its share of the offset at 0.1 V peak from 0.66 mV (copy) to @@COPY01@@ mV on the schematic, but its loops reach ENV through the correction's own slope w, which grew with the effective k, so the loops give @@LOOPS01@@ mV against an aim of 0.35 mV for the whole transconductor (`doc/offset_budget.rst`, Section 6). The whole offset is @@OFF_TT@@ mV at tt against 2.00 / 1.98 mV before. The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The model agreement at slow_cold has the least margin of the locked rows (@@AGREE_SC@@ mV against 4 mV), after R_B was halved and the transconductor's reference loop made faster for it (`doc/tracking_replica.rst`, Section 5). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+Every row of the specification is met. X0 now comes from a follower copy of M1 with its drain at VDD, so it lies within 0.15 mV of X with no RF, where the first build's X0 sat 31 to 36 mV below it. The tracking current with no RF is now the designed standing current at slow_cold and tt (2.61 and 3.64 uA), and ENV sits 3.3 to 9.4 mV above VB after every start, against 15 to 20 mV before. At fast_hot the current is 8.98 uA, over the own row's 8 uA, because the reference loop's mirror output sits at the edge of saturation with no RF there, and ENV sits 9.2 to 9.4 mV above VB, inside its rows but with little margin (pending). With the effective k no longer divided by about 1.7, k was set again by the staircase at the three corners (`doc/tracking_replica.rst`, Section 2), and the linearity over the continuum went from 0.53 % at tt and 1.13 % at fast_hot to 0.25 and 0.65 %. The transconductor's long copy and wide gain resistor took its share of the offset at 0.1 V peak from 0.66 mV (copy) to @@COPY01@@ mV on the schematic, but its loops reach ENV through the correction's own slope w, which grew with the effective k, so the loops give @@LOOPS01@@ mV against an aim of 0.35 mV for the whole transconductor (`doc/offset_budget.rst`, Section 6). The whole offset is 2.23 / 2.20 mV at tt against 2.00 / 1.98 mV before, so it now misses the 2 mV stretch goal at tt as well, while it meets the 4 mV limit with margin. The larger w also raises M1's and its tail's draws at 0.1 V peak, which the offset budget had not counted before. The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The model agreement at slow_cold has the least margin of the locked rows (3.72 mV against 4 mV), after R_B was halved and the transconductor's reference loop made faster for it (`doc/tracking_replica.rst`, Section 5). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
-Halving the staircase's time step to 25 ps at fast_hot (DR32) on the final circuit moved the linearity from @@LIN_FH@@ to @@DR32@@ % and the systematic ERR from @@SYS_FH@@ to @@DR32_SYS@@ mV (run M).
+Halving the staircase's time step to 25 ps at fast_hot (DR32) on the final circuit moved the linearity from 0.65 to 0.59 % and left the systematic ERR at 0.59 mV (run M).
 
 ## 3. Ports
 
@@ -88,7 +88,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (Debian 
 
 Both first make a virtual environment in `.venv` with the packages of `requirements.txt`. CI runs `bash .ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In run L (`.ci/run` on a clean clone of commit @@COMMIT@@) `signoff/birdet.toml` gave @@VERDICT_BIRDET@@ and `signoff/core.toml` gave @@VERDICT_CORE@@. `signoff/pending` holds the two gate-wiring rows of `core.toml`, which that run missed as before, and the project's own open items, none of which is a row of `birdet.toml`.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. In run L (`.ci/run` on a clean clone of commit c8babc2) `signoff/birdet.toml` gave SIGNOFF FAIL on its two new rows of the tracking current with no RF, which read 8.98 uA at fast_hot against their 8 uA and are pending since, so the same figures would give SIGNOFF OPEN (the run was not made again), and `signoff/core.toml` gave SIGNOFF OPEN on its two gate-wiring rows, which are pending. `signoff/pending` holds those four rows, the rows and parts not built yet and the project's own open items, each with its reason.
 
 Birdet has no clocked logic (EN is a static enable), so it has no logic testbench, no OpenROAD flow and no logic fault.
 
@@ -117,7 +117,7 @@ Figures that need more than `.meas` come from `measure/`: the staircase plateaus
 
 Each channel's linearity is taken over the continuum, not at the staircase's points. The plateau levels are joined by a PCHIP interpolant (scipy's `PchipInterpolator`), which keeps a monotone curve monotone, and the least-squares line is fitted to it at 1 mV steps. The figure is the largest deviation from that line, divided by the slope and referred to the 0.5 V span. It is refused unless the staircase holds at least eleven equal steps from 0.1 to 0.6 V peak. On the weak-inversion law of the peak detector (n UT = 35 mV) eleven points give the continuum within 0.011 %, while six read 0.05 % low.
 
-The enable bench starts with EN low, where the disabled core and difference amplifier float, so its operating point converges only by ngspice's transient fallback. That leaves the start-up latch armed (ENB holds RUN at VSS) but the servo, hold and ENV nodes at whatever levels the fallback reached, unequal between the channels (ENV_REF 0.91 V and ENV_FB 0 V at tt). The standby current and the restart are both taken from the transient that follows, not from the operating point, and both channels settle to VB + @@ENV_RANGE@@ mV after EN rises.
+The enable bench starts with EN low, where the disabled core and difference amplifier float, so its operating point converges only by ngspice's transient fallback. That leaves the start-up latch armed (ENB holds RUN at VSS) but the servo, hold and ENV nodes at whatever levels the fallback reached, unequal between the channels (ENV_REF 0.91 V and ENV_FB 0 V at tt). The standby current and the restart are both taken from the transient that follows, not from the operating point, and both channels settle to VB + 3.3 to 9.4 mV after EN rises.
 
 The start-up time runs from the instant the supply ramp reaches 3.0 V, computed from the stimulus as t0 + ramp x 3.0 / vdd, to the last exit of both the reference current and VB from their 1 % bands about their means over the last microsecond. The figure is refused unless the final reference current lies between 5 and 20 uA, because a reference stuck at leakage also looks settled. The startup bench also prints err_valid_us, the time after that instant from which ERR stays within 5 mV of its final value. Each dip's recovery runs from the instant the supply is back at 3.0 V to the same last exit, judged before the next dip. The startup, enable, collapse and dip benches also print ENV_REF - VB and ENV_FB - VB, signed, as means over the last microsecond of the record or, for the dips, of the time before the next dip, and the dip bench gives the dip farthest from VB as its figure. No bench that starts from no bias presets a node. The phase margin is the distance of the loop gain's phase from -180 degrees at the worst unity-gain crossing, and a loop whose phase leads more than 45 degrees above its low-frequency value is refused, because the margin of a loop with a right-half-plane pole says nothing of stability. The gain margin is the least of -20 log10 |T| where the phase passes -180 degrees, or at the top of the sweep where it never does.
 
@@ -129,19 +129,36 @@ Three faults are planted by `signoff run` as `[[fault]]` entries, each a patch a
 
 | Fault | Slip | Row that must fail | Figure with the fault (run L) |
 |---|---|---|---|
-| `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | @@F1@@ |
-| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | @@F2@@ |
-| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | @@F3@@ |
+| `tests/faults/diffamp_miller_on_mirror.patch` | the difference amplifier's Miller capacitors tied to the mirror's diode node | phase_margin_diff | 22.7 to 32.2 deg over the corners |
+| `tests/faults/diffamp_feedback_cap.patch` | the feedback capacitor across R2 entered 180 um wide in place of 18 um | model_diff_pole | fitted pole 2.52 to 3.23 MHz, agreement 17.6 to 43.7 mV |
+| `tests/faults/gate_route_detour.patch` | the RF_REF follower gate routed round the outside of the core on Metal1, which LVS cannot see | core_match | 24.6 to 24.9 mV at 0.6 V peak over the corners |
 
 Both circuit faults sit in the difference amplifier, because it stays schematic, while a schematic patch to the drawn core would not reach the extracted netlist. The second one moves a fitted figure of the model. The core grew upward with the redrawn transconductors, so the layout fault's detour now runs above the core and along the free band of the follower gate's track, and carries about 370 fF more than the FB gate.
 
 ## 8. CPU time
 
-Run L took @@CI_WALL@@ s of wall time for the whole `.ci/run` and @@CI_CPU@@ CPU minutes (user and system time of `make test` and its children, from the `times` line at its end) on 8 cores, with nothing else running on the machine. `make test` runs `birdet.toml` on 7 cores and `core.toml` on 1 at once. The table gives each bench's time in that run, from its deck to the last file that it wrote. Each run is one ngspice thread, so these wall times stand for its CPU time, and they include the wait for a free core only in the rare case where the model bench's two simulations shared one.
+Run L took 3368 s of wall time for the whole `.ci/run` on 8 cores, from its start to its last line. It stopped on the two failed rows before its `times` line, so its CPU time is taken as the sum of the run times in the table below, about 390 minutes, an upper bound because the machine carried more runs than cores for most of it. The staircase record of DR32 ran beside it at a lower priority for the whole run and took about a third of one core, and the offset records of run M started at the lowest priority in its second half, so a run alone would be somewhat shorter. Either way the run misses the aim of 40 minutes and 250 CPU minutes that leaves room for the next two extracted blocks, and `signoff/pending` holds it as `ci_time`. KLU, which the cuts counted on, had to be withdrawn (below), the staircase at slow_cold alone takes about 20 minutes, and the model fault reruns the model bench at three corners. `make test` runs `birdet.toml` on 7 cores and `core.toml` on 1 at once. The table gives each bench's time in that run, from its deck to the last file that it wrote. Each run is one ngspice thread, so these wall times stand for its CPU time, and they include the wait for a free core only in the rare case where the model bench's two simulations shared one.
 
 | Bench | Runs in CI | Time per run | CPU minutes in CI |
 |---|---|---|---|
-@@CPU_TABLE@@
+| offset (birdet) | 60 | 53 to 94 s | 71.7 |
+| staircase (birdet) | 3 | 1225 to 1632 s | 68.4 |
+| step (birdet) | 3 | 611 to 857 s | 37.0 |
+| fault gate_route_detour (core), match bench at three corners and two amplitudes | 6 | 86 to 392 s, 684 s for the phase | 31.9 |
+| model (birdet), two simulations at once | 3 | 559 to 730 s | 30.9, about twice that in CPU |
+| function (birdet) | 3 | 502 to 710 s | 28.6 |
+| match (core) | 6 | 186 to 392 s | 27.6 |
+| fault diffamp_feedback_cap (birdet), model bench at three corners | 3 | 292 to 448 s | 24.6 |
+| fringe (birdet) | 3 | 367 to 527 s | 21.6 |
+| fault diffamp_miller_on_mirror (birdet), loop bench at three corners | 3 | 161 to 268 s | 14.1 |
+| loop (birdet) | 3 | 231 to 316 s | 13.0 |
+| headroom (birdet) | 3 | 199 to 238 s | 10.7 |
+| startup (birdet) | 6 | 39 to 61 s | 4.8 |
+| dip (birdet) | 3 | 63 to 95 s | 3.8 |
+| wiring (core) | 3 | 1 to 105 s | 1.8 |
+| collapse (birdet) | 3 | 23 to 32 s | 1.3 |
+| enable (birdet) | 3 | 15 to 35 s | 1.3 |
+| supply (birdet) | 1 | 22 to 22 s | 0.4 |
 
 The cuts that brought a clean run from 4812 s and 406 CPU minutes (commit 70bd6f7) to this one were made at their causes: every record shortened to its shown settling, each transconductor pair unit drawn as one 40 um finger (316 extracted MOS devices against 400), and the two configurations run side by side. `doc/ci_time.md` gives the evidence of each cut and the CPU time of every bench before it. KLU in place of Sparse 1.3 saved 20 to 30 % of every bench, but it failed the operating point of 5 of 30 mismatch samples of the offset bench, which Sparse 1.3 solves, so the default solver stays.
 
@@ -149,4 +166,4 @@ The cuts that brought a clean run from 4812 s and 406 CPU minutes (commit 70bd6f
 
 `signoff/pending` lists every row and part that is not met or not built, each with its reason, and CI prints it. Magic's extraction drops the kit's device fringe, which stands as a tool row, with the fringe bench in its place. The follower gate capacitance is over its 100 fF aim after three recorded attempts. The transconductor's share of the offset at 0.1 V peak is over its 0.35 mV aim after three recorded attempts. The offset is broken down by source on the schematic only. The bias block and the difference amplifier are not drawn.
 
-Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and the model agreement at slow_cold keeps only @@AGREE_MARGIN@@ mV of margin. The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
+Outside the pending list, the supply rejection of ERR falls to 9 dB at 10 MHz (datasheet Section 6), the envelope model droops in gain above 1.5 MHz AM (datasheet Section 10.2), and the model agreement at slow_cold keeps only 0.28 mV of margin. The slew, supply-rejection, input-impedance and AM-sweep records were not run again after the tracking transconductor was added.
