@@ -380,7 +380,7 @@ Because the pins are mostly capacitive, ERR is more sensitive to a reactive than
 9. Typical curves
 =================
 
-The curves below come from the raw files of the CI run (A). The first gives each channel's ENV and ERR over the staircase, the second ERR after the 0.1 to 0.6 V step, and the third the loop gains of the servo loops and the difference amplifier.
+The curves below come from the raw files of the CI run (L), drawn by ``make plots``. The first gives each channel's ENV and ERR over the staircase, the second ERR after the 0.1 to 0.6 V step, and the third the loop gains of the servo loops and the difference amplifier.
 
 .. image:: img/transfer.png
    :width: 420
@@ -414,7 +414,7 @@ Each RF pin is loaded by the fitted parallel conductance and capacitance, VCM by
 
 The model bench (``benches/model.py``, a command bench of ``signoff/birdet.toml``) fits the model at the corner it is given, from the transistors of the same CI run. One characterisation record steps both inputs between 0.1, 0.225, 0.35, 0.475 and 0.6 V peak, each channel both up and down at about 3 V/us and the two against each other, and gives the static points, the input admittance, each transition's first-moment delay and the ripple at the carrier. The model is then run on the same stimulus with the fitted input load and a unit static curve (the probe), which gives the amplitude that the model itself detects and the delay of its squarer. The cubic is fitted against the probe's amplitudes, and each pole is the transistors' mean delay less the probe's (``doc/model_fit.rst``). Finally the transistors and the model take a 1 MHz 3:1 AM on RF_REF (0.15 to 0.45 V peak) with RF_FB steady at 0.3 V peak, and the bench prints the largest difference of ERR after the first envelope period.
 
-The table gives the fitted parameters at each corner, from the model bench of run I.
+The table gives the fitted parameters at each corner, from the model bench of run L.
 
 .. list-table::
    :header-rows: 1
@@ -425,53 +425,53 @@ The table gives the fitted parameters at each corner, from the model bench of ru
      - slow_cold
      - fast_hot
    * - Static curve RF_REF, e0 / e1 / e2 / e3
-     - 1.3748 / 0.8596 / 0.1746 / -0.1360
-     - 1.3073 / 0.9218 / 0.0360 / -0.0230
-     - 1.4704 / 0.7692 / 0.3736 / -0.2945
+     - 1.3610 / 0.9443 / 0.0161 / -0.0298
+     - 1.2975 / 0.9841 / -0.0756 / 0.0474
+     - 1.4566 / 0.8373 / 0.2788 / -0.2500
    * - Static curve RF_FB, e0 / e1 / e2 / e3
-     - 1.3760 / 0.8369 / 0.2596 / -0.2203
-     - 1.3082 / 0.9027 / 0.1062 / -0.0910
-     - 1.4719 / 0.7433 / 0.4700 / -0.3914
+     - 1.3614 / 0.9341 / 0.0595 / -0.0753
+     - 1.2975 / 0.9808 / -0.0598 / 0.0316
+     - 1.4572 / 0.8237 / 0.3341 / -0.3085
    * - Envelope pole RF_REF / RF_FB (MHz)
-     - 9.38 / 9.04
-     - 7.49 / 6.95
-     - 11.5 / 11.3
+     - 7.84 / 7.57
+     - 6.6 / 6.16
+     - 8.9 / 8.72
    * - Rise / fall delay RF_REF (ns)
-     - 18.6 / 21.9
-     - 21.3 / 27.7
-     - 16.5 / 17.8
+     - 21.2 / 25.9
+     - 23.5 / 31.2
+     - 19.7 / 22.5
    * - Carrier ripple on ENV at 0.6 V peak, RF_REF / RF_FB (mV pp)
-     - 0.48 / 0.48
-     - 0.47 / 0.48
-     - 0.58 / 0.57
+     - 0.41 / 0.41
+     - 0.41 / 0.41
+     - 0.49 / 0.47
    * - Difference amplifier gain / offset (mV)
-     - 0.9997 / 0.33
-     - 1.0002 / 0.21
-     - 0.9996 / 0.54
+     - 0.9994 / 0.31
+     - 0.9995 / 0.19
+     - 0.9993 / 0.53
    * - Difference amplifier pole (MHz)
-     - 9.56
-     - 7.87
+     - 9.52
+     - 7.84
      - 11.6
    * - Input load, parallel R / C
-     - 1875 ohm / 0.790 pF
-     - 2233 ohm / 0.787 pF
-     - 1440 ohm / 0.795 pF
+     - 1196 ohm / 0.795 pF
+     - 1515 ohm / 0.790 pF
+     - 859 ohm / 0.806 pF
    * - Supply current, mean over the record (mA)
-     - 1.327
-     - 1.074
-     - 1.663
+     - 1.428
+     - 1.158
+     - 1.787
    * - Agreement, largest ERR difference (mV)
-     - 2.75
-     - 2.86
-     - 3.07
+     - 2.89
+     - 3.72
+     - 3.31
    * - AM gain of ERR, transistors / model
-     - 0.884 / 0.870
-     - 0.897 / 0.881
-     - 0.862 / 0.849
+     - 0.889 / 0.876
+     - 0.900 / 0.885
+     - 0.864 / 0.851
    * - AM delay of ERR, transistors / model (ns)
-     - 36.5 / 36.8
-     - 43.6 / 44.5
-     - 30.6 / 30.8
+     - 39.4 / 40.1
+     - 46.2 / 47.4
+     - 34.3 / 34.8
 
 The static curves are in volts of ENV against the detected amplitude in volts. The model_agreement row (at most 4 mV) is met at every corner. The own rows hold the fitted envelope poles and the difference amplifier's pole at 5 MHz or more, its gain within 0.95 to 1.05 and the ripple term under 5 mV pp, because a polar loop around the IP closes near 2 to 6 MHz (Section 11) and ENV's ripple reaches ERR at up to unity gain.
 
