@@ -69,7 +69,7 @@ The correction's slope at the low end of the range is also the gain w with which
      - 0.37 %
      - 0.63
 
-A larger k flattens fast_hot, where the residual is mostly M1's moderate-inversion share at 0.1 V peak, and bends tt and slow_cold the other way, because k goes as 1 / T while the term it cancels grows less than that. w grows with k, so the 11.2 um unit, the best for linearity, raised the transconductor's loop share at 0.1 V peak to 0.63 mV (30 samples on the schematic). The 12.4 um unit keeps every corner near the 0.5 % aim and costs about 0.04 mV of offset at 0.1 V peak against the 14.33 um unit, by the w of each. On the extracted core, with the later reference-loop and R_B changes of Section 5, it gives 0.26, 0.25 and 0.65 % at slow_cold, tt and fast_hot (run L of the datasheet), lower than the schematic at fast_hot as the first build did.
+A larger k flattens fast_hot, where the residual is mostly M1's moderate-inversion share at 0.1 V peak, and bends tt and slow_cold the other way, because k goes as 1 / T while the term it cancels grows less than that. w grows with k, so the 11.2 um unit, the best for linearity, raised the transconductor's loop share at 0.1 V peak to 0.63 mV (30 samples on the schematic). The 12.4 um unit keeps every corner near the 0.5 % aim on the schematic and costs about 0.04 mV of offset at 0.1 V peak against the 14.33 um unit, by the w of each. On the extracted core, with the later reference-loop and R_B changes of Section 5, it gives 0.26, 0.25 and 0.65 % at slow_cold, tt and fast_hot (run L of the datasheet). Before those changes the extracted core gave 0.34, 0.26 and 0.32 %, so the faster reference loop and the smaller R_B cost about 0.3 % at fast_hot, which leaves that corner over the 0.5 % aim (pending).
 
 3. Offset
 =========
