@@ -260,16 +260,16 @@ The landed transconductor, its figures and a timed clean CI run were read again,
      - X0 was the VB generator's node, where diode-connected copies of M1 see about 0.7 V against M1's 2.6 V, and at L = 0.5 um the HV threshold falls with drain voltage. X0 sat 31 to 36 mV below X with no RF, so each transconductor carried 17 to 21 uA at every amplitude, its effective k was divided by about 1.7, and ENV sat 15 to 20 mV above VB after every start.
      - serious
      - X0 from two groups of M1 in the bias block with their drains at VDD, their gates at VB and a cascoded tail at M1's density. A designed standing current of about 2.5 uA keeps both local loops conducting, and k was set again by the staircase at three corners (``doc/tracking_replica.rst``, Section 2). Own rows x0_ref and x0_fb (-3 to +3 mV), tracker_standing_ref and tracker_standing_fb (1 to 8 uA), and the ENV rows of every start tightened to -10 to +10 mV.
-     - CI run, startup bench: X - X0 of 0.097 to 0.146 mV, ENV - VB of 3.3 to 9.4 mV over every start bench, corner and channel. Headroom bench: standing current 2.61 to 8.98 uA.
+     - CI run, startup bench: X - X0 of 0.097 to 0.146 mV, ENV - VB of 3.3 to 9.4 mV over every start bench, corner and channel. Headroom bench: standing current 2.61 and 3.64 uA at slow_cold and tt, and 8.98 uA at fast_hot, over its own 8 uA because the reference loop's mirror output sits at the edge of saturation there with no RF (pending, with ENV - VB at 9.2 to 9.4 mV at fast_hot).
    * - DR34
      - The transconductor raised the offset past the stretch goal at fast_hot (2.13 and 2.11 mV on the extracted core). Its copy of 10/1 um units gave 0.66 mV and its loops 0.44 mV at 0.1 V peak.
      - serious
      - The copy in eight 20/4 um units, interleaved, the gain resistor in four 8 um wide units, both loop mirrors at L = 13 um. The loops' offset reaches ENV times the correction's own slope w, which rises with k (0.48 at 15 /V and 0.63 at 19 /V, tt, 0.1 V peak), so k was chosen for linearity and offset together.
-     - Offset by source on the schematic at tt (run M): loops @@LOOPS01@@ and @@LOOPS06@@ mV, copy and resistor @@COPY01@@ and @@COPY06@@ mV at 0.1 and 0.6 V peak, against an aim of 0.35 mV for the whole transconductor. Offset bench on the extracted core at 0.1 / 0.6 V peak: 2.23 / 2.20 mV at tt (CI run), @@OFF_SC@@ mV at slow_cold and @@OFF_FH@@ mV at fast_hot (run M).
+     - Offset by source on the schematic at tt (run M): loops @@LOOPS01@@ and @@LOOPS06@@ mV, copy and resistor @@COPY01@@ and @@COPY06@@ mV at 0.1 and 0.6 V peak, against an aim of 0.35 mV for the whole transconductor. Offset bench on the extracted core at 0.1 / 0.6 V peak: 2.23 / 2.20 mV at tt (CI run, over the 2 mV stretch goal and under the 4 mV limit), @@OFF_SC@@ mV at slow_cold and @@OFF_FH@@ mV at fast_hot (run M).
    * - DR36
      - A clean CI run took 4812 s and 406 CPU minutes with one block drawn, and extracting the other two would bring it near the 120-minute limit of a landing.
      - serious
      - Records cut to their shown settling (offset 0.25 us, staircase 2.25 us, step 1.2 us, function 1.0 us, model AM 1.4 us), each transconductor pair unit drawn as one 40 um finger (356 extracted core devices against 400, then 316 with the final transconductors), and the two configurations run at once (``doc/ci_time.md``).
      - CI run: 3368 s of wall time and about 390 minutes of summed run time beside the DR32 record, with the time of every bench in the README, Section 8. The 40-minute aim is missed (pending ``ci_time``), because KLU, which the cuts counted on, failed the operating point of several mismatch samples and was withdrawn.
 
-The cover of DR32 on the present circuit is the staircase at fast_hot with its step halved to 25 ps (run M): 0.65 % at 50 ps and 0.59 % at 25 ps, with the systematic ERR at 0.59 and 0.59 mV.
+The cover of DR32 on the present circuit is the staircase at fast_hot with its step halved to 25 ps (run M): 0.65 % at 50 ps and 0.59 % at 25 ps, with the systematic ERR at 0.59 mV in both.
