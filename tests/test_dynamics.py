@@ -157,17 +157,22 @@ def test_envelope_missing_fails():
         startup.envelopes(traces, traces["scale"][-1])
 
 
+def run_startup(path, traces, names, *options):
+    """Post script of the startup bench on a raw file that holds only `names`."""
+    writer = RawWrite(plot_name="Transient Analysis")
+    writer.add_trace(Trace("time", traces["scale"]))
+    for name in names:
+        writer.add_trace(Trace(name, traces[name]))
+    writer.save(str(path))
+    return subprocess.run([sys.executable, "-m", "measure.startup", str(path), "--start-us", "0", *options],
+                          capture_output=True, text=True)
+
+
 def test_startup_post_script_needs_both_envelopes(tmp_path):
     traces = with_envelopes(bias_start(1e-6, 1e-6), 1.0, 1.0)
     traces["err"] = np.full_like(traces["scale"], 1.5)
     for names, passes in [(startup.TRACES, True), (["iref", "vb", "err", "env_ref"], False)]:
-        writer = RawWrite(plot_name="Transient Analysis")
-        writer.add_trace(Trace("time", traces["scale"]))
-        for name in names:
-            writer.add_trace(Trace(name, traces[name]))
-        path = tmp_path / f"startup_{len(names)}.raw"
-        writer.save(str(path))
-        done = subprocess.run([sys.executable, "-m", "measure.startup", str(path), "--start-us", "0"], capture_output=True, text=True)
+        done = run_startup(tmp_path / f"startup_{len(names)}.raw", traces, names)
         assert (done.returncode == 0) == passes, done.stderr
         printed = dict(line.split(" = ") for line in done.stdout.splitlines())
         if passes:
@@ -211,14 +216,7 @@ def test_startup_post_script_with_hold_needs_x0(tmp_path):
     traces = with_hold_nodes(with_envelopes(bias_start(1e-6, 1e-6), 1.0, 1.0), 2.0, -1.0)
     traces["err"] = np.full_like(traces["scale"], 1.5)
     for names, passes in [(startup.TRACES + startup.HOLD_TRACES, True), (startup.TRACES + ["x_ref", "x_fb"], False)]:
-        writer = RawWrite(plot_name="Transient Analysis")
-        writer.add_trace(Trace("time", traces["scale"]))
-        for name in names:
-            writer.add_trace(Trace(name, traces[name]))
-        path = tmp_path / f"startup_hold_{len(names)}.raw"
-        writer.save(str(path))
-        done = subprocess.run([sys.executable, "-m", "measure.startup", str(path), "--start-us", "0", "--hold"],
-                              capture_output=True, text=True)
+        done = run_startup(tmp_path / f"startup_hold_{len(names)}.raw", traces, names, "--hold")
         assert (done.returncode == 0) == passes, done.stderr
         printed = dict(line.split(" = ") for line in done.stdout.splitlines())
         if passes:
