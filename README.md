@@ -46,7 +46,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 | Supply current | at most 2.1 mA | 1.422 mA | | | function |
 | Model agreement, 1 MHz 3:1 AM | at most 4 mV | 2.89 mV | 3.72 mV | 3.31 mV | model |
 
-Every row of the specification is met. X0 now comes from a follower copy of M1 with its drain at VDD, so it lies within 0.15 mV of X with no RF, where the first build's X0 sat 31 to 36 mV below it. The tracking current with no RF is now the designed standing current at slow_cold and tt (2.61 and 3.64 uA), and ENV sits 3.3 to 9.4 mV above VB after every start, against 15 to 20 mV before. At fast_hot the current is 8.98 uA, over the own row's 8 uA, because the reference loop's mirror output sits at the edge of saturation with no RF there, and ENV sits 9.2 to 9.4 mV above VB, inside its rows but with little margin (pending). With the effective k no longer divided by about 1.7, k was set again by the staircase at the three corners (`doc/tracking_replica.rst`, Section 2), and the linearity over the continuum went from 0.53 % at tt and 1.13 % at fast_hot to 0.25 and 0.65 %. The transconductor's long copy and wide gain resistor took its share of the offset at 0.1 V peak from 0.66 mV (copy) to @@COPY01@@ mV on the schematic, but its loops reach ENV through the correction's own slope w, which grew with the effective k, so the loops give @@LOOPS01@@ mV against an aim of 0.35 mV for the whole transconductor (`doc/offset_budget.rst`, Section 6). The whole offset is 2.23 / 2.20 mV at tt against 2.00 / 1.98 mV before, so it now misses the 2 mV stretch goal at tt as well, while it meets the 4 mV limit with margin. The larger w also raises M1's and its tail's draws at 0.1 V peak, which the offset budget had not counted before. The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The model agreement at slow_cold has the least margin of the locked rows (3.72 mV against 4 mV), after R_B was halved and the transconductor's reference loop made faster for it (`doc/tracking_replica.rst`, Section 5). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
+Every row of the specification is met. X0 now comes from a follower copy of M1 with its drain at VDD, so it lies within 0.15 mV of X with no RF, where the first build's X0 sat 31 to 36 mV below it. The tracking current with no RF is now the designed standing current at slow_cold and tt (2.61 and 3.64 uA), and ENV sits 3.3 to 9.4 mV above VB after every start, against 15 to 20 mV before. At fast_hot the current is 8.98 uA, over the own row's 8 uA, because the reference loop's mirror output sits at the edge of saturation with no RF there, and ENV sits 9.2 to 9.4 mV above VB, inside its rows but with little margin (pending). With the effective k no longer divided by about 1.7, k was set again by the staircase at the three corners (`doc/tracking_replica.rst`, Section 2), and the linearity over the continuum went from 0.53 % at tt and 1.13 % at fast_hot to 0.25 and 0.65 %. The transconductor's long copy and wide gain resistor took its share of the offset at 0.1 V peak from 0.66 mV (copy) to 0.125 mV on the schematic, but its loops reach ENV through the correction's own slope w, which grew with the effective k, so the loops give 0.427 mV against an aim of 0.35 mV for the whole transconductor (`doc/offset_budget.rst`, Section 6). The whole offset is 2.23 / 2.20 mV at tt against 2.00 / 1.98 mV before, so it now misses the 2 mV stretch goal at tt as well, while it meets the 4 mV limit with margin. The larger w also raises M1's and its tail's draws at 0.1 V peak, which the offset budget had not counted before. The fringe bench counts Magic's gate coupling twice, so its figure is a lower bound, and the truth lies between it and the function bench. The model agreement at slow_cold has the least margin of the locked rows (3.72 mV against 4 mV), after R_B was halved and the transconductor's reference loop made faster for it (`doc/tracking_replica.rst`, Section 5). The supply rejection of ERR still falls to 9 dB at 10 MHz, set by the difference amplifier's output stage (datasheet Section 6).
 
 Halving the staircase's time step to 25 ps at fast_hot (DR32) on the final circuit moved the linearity from 0.65 to 0.59 % and left the systematic ERR at 0.59 mV (run M).
 
