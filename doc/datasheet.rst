@@ -114,9 +114,9 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - Source
    * - ERR offset before trim, sigma
      - equal inputs, 0.1 / 0.6 V peak
-     - @@OFF_MIN@@
+     - 2.07 / 2.07
      - 2.23 / 2.20
-     - @@OFF_MAX@@
+     - 2.37 / 2.37
      - mV
      - CI (L), records (M)
    * - Systematic ERR

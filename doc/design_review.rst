@@ -265,7 +265,7 @@ The landed transconductor, its figures and a timed clean CI run were read again,
      - The transconductor raised the offset past the stretch goal at fast_hot (2.13 and 2.11 mV on the extracted core). Its copy of 10/1 um units gave 0.66 mV and its loops 0.44 mV at 0.1 V peak.
      - serious
      - The copy in eight 20/4 um units, interleaved, the gain resistor in four 8 um wide units, both loop mirrors at L = 13 um. The loops' offset reaches ENV times the correction's own slope w, which rises with k (0.48 at 15 /V and 0.63 at 19 /V, tt, 0.1 V peak), so k was chosen for linearity and offset together.
-     - Offset by source on the schematic at tt (run M): loops 0.427 and 0.095 mV, copy and resistor 0.125 and 0.134 mV at 0.1 and 0.6 V peak, against an aim of 0.35 mV for the whole transconductor. Offset bench on the extracted core at 0.1 / 0.6 V peak: 2.23 / 2.20 mV at tt (CI run, over the 2 mV stretch goal and under the 4 mV limit), 2.07 / 2.07 mV at slow_cold and @@OFF_FH@@ mV at fast_hot (run M).
+     - Offset by source on the schematic at tt (run M): loops 0.427 and 0.095 mV, copy and resistor 0.125 and 0.134 mV at 0.1 and 0.6 V peak, against an aim of 0.35 mV for the whole transconductor. Offset bench on the extracted core at 0.1 / 0.6 V peak: 2.23 / 2.20 mV at tt (CI run, over the 2 mV stretch goal and under the 4 mV limit), 2.07 / 2.07 mV at slow_cold and 2.37 / 2.37 mV at fast_hot (run M).
    * - DR36
      - A clean CI run took 4812 s and 406 CPU minutes with one block drawn, and extracting the other two would bring it near the 120-minute limit of a landing.
      - serious

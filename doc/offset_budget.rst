@@ -228,4 +228,4 @@ Each channel's tracking transconductor adds (XF - X0) / R to the replica's tail,
 
 The aim for the whole transconductor is 0.35 mV. The long copy (eight 20/4 um units) and the wide gain resistor took their term from 0.66 mV to 0.125 mV at 0.1 V peak. The loops' term rose, because the standing current that divided the first build's effective k by about 1.7 is gone, and w rose with the effective k. The loops' input pairs (four 40/2 um units a side) are the larger part, and pairs of twice the area could not keep the sense loop's margins (``doc/tracking_replica.rst``, Section 5), so the term stays over its aim and is pending with its figure.
 
-The whole circuit on the extracted core gives 2.23 / 2.20 mV at tt (run L) and 2.07 / 2.07 and @@OFF_FH@@ mV at slow_cold and fast_hot (run M) at 0.1 / 0.6 V peak, against 2.00 / 1.98, 1.87 / 1.87 and 2.13 / 2.11 mV with the first build's transconductor.
+The whole circuit on the extracted core gives 2.23 / 2.20 mV at tt (run L) and 2.07 / 2.07 and 2.37 / 2.37 mV at slow_cold and fast_hot (run M) at 0.1 / 0.6 V peak, against 2.00 / 1.98, 1.87 / 1.87 and 2.13 / 2.11 mV with the first build's transconductor.

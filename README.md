@@ -32,7 +32,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.23 / 2.20 mV | 2.07 / 2.07 mV (run M) | @@OFF_FH@@ mV (run M) | offset |
+| ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.23 / 2.20 mV | 2.07 / 2.07 mV (run M) | 2.37 / 2.37 mV (run M) | offset |
 | Systematic ERR | at most 5 mV | 0.37 mV | 0.21 mV | 0.59 mV | staircase |
 | Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.25 % | 0.26 % | 0.65 % | staircase |
 | Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.895 | 0.910 | 0.867 | function |
