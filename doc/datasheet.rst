@@ -5,7 +5,7 @@ Birdet matched dual RF envelope detector: datasheet
 1. Description
 ==============
 
-Birdet measures the envelopes of two RF signals at 800 to 900 MHz and gives their difference as one voltage, ERR = VCM + ENV_REF - ENV_FB. It closes the amplitude-feedback loop of a polar transmitter, where RF_REF comes from the transmit input and RF_FB from the PA output coupler. It is built on IHP SG13G2 with thick-oxide 3.3 V devices only, and runs from 3.0 to 3.6 V over -40 to 105 C. The main figure is the channel-to-channel offset before trim, 1.49 to 1.85 mV sigma on the extracted core at the three corners, against a limit of 4 mV. The IP has no trim.
+Birdet measures the envelopes of two RF signals at 800 to 900 MHz and gives their difference as one voltage, ERR = VCM + ENV_REF - ENV_FB. It closes the amplitude-feedback loop of a polar transmitter, where RF_REF comes from the transmit input and RF_FB from the PA output coupler. It is built on IHP SG13G2 with thick-oxide 3.3 V devices only, and runs from 3.0 to 3.6 V over -40 to 105 C. The main figure is the channel-to-channel offset before trim, 2.07 to 2.37 mV sigma on the extracted core at the three corners (Section 5), against a limit of 4 mV and over the 2 mV stretch goal at each. The IP has no trim.
 
 Each channel is a pseudo-replica peak detector. The input is AC-coupled through 12 pF onto the gate of a large NMOS source follower (M1), biased from VB through 1.55 kohm of rhigh, which charges a 4 pF hold capacitor (X) to the RF peak less its gate-source voltage. A replica follower (M2) with an equal tail carries only DC, and a two-stage Miller servo drives its gate until its source equals the hold node after a carrier filter near 40 MHz. M2's gate is then the envelope (ENV), free of carrier, with M1's gate-source voltage, body effect and drift cancelled to first order. An rppd difference amplifier of gain 1 forms ERR about the 1.5 V reference VCM. M1 conducts only near the carrier peaks, so a one-sided tracking transconductor in each channel adds k n I1 (XF - X0) to M2's tail, which cancels the resulting peak-to-average term to first order. X0, the level of X with no RF, comes from a follower copy of M1 in the bias block. A beta-multiplier reference with a start-up circuit biases both channels.
 
@@ -51,7 +51,7 @@ The top cell ``birdet`` in ``circuits/birdet.sp`` has the ports below. An envelo
      - load 2 pF and 50 kohm to VSS
    * - ENV_REF, ENV_FB
      - output
-     - VB + 0.04 to VB + 0.45 V
+     - above VB, rising with the RF amplitude along the transfer curve of Section 9
      - monitor only, at most 1 pF
    * - VCM
      - input
@@ -60,7 +60,7 @@ The top cell ``birdet`` in ``circuits/birdet.sp`` has the ports below. An envelo
    * - EN
      - input
      - 0 or VDD
-     - high enables, low draws under 1 uA
+     - high enables, low draws under 1 uA. Both RF inputs must be idle while EN is low, because the follower gates then sit at VSS and a carrier can take M1's gate-drain voltage past the kit's 3.3 V rating of the HV NMOS (SG13G2 Process Specification, Section 2.4).
    * - VDD, VSS
      - supply
      - 3.0 to 3.6 V
@@ -120,7 +120,7 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - mV
      - CI (L), records (M)
    * - Systematic ERR
-     - equal inputs, 0.1 to 0.6 V peak
+     - equal inputs, carriers in phase, 0.1 to 0.6 V peak, ERR against the VCM pin
      - 0.21
      - 0.37
      - 0.59
@@ -260,7 +260,7 @@ The table below gives the figures at the three corners of Section 4, with RF at 
      - nA
      - CI (L)
 
-Every figure that the specification limits meets its limit as its CI bench measured it in run L. The rows marked first build were not run again after the tracking transconductor was added, and those of records (C) also predate the halved R_B. The conversion gain reads high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it is 0.837 at tt (Section 10.3).
+Every figure that the specification limits meets its limit as its CI bench measured it in run L. A phase difference between the two carriers adds to the systematic ERR, most at fast_hot, and the project's benches, which drive both inputs in phase, give no figure for it. The rows marked first build were not run again after the tracking transconductor was added, and those of records (C) also predate the halved R_B. The conversion gain reads high on the extracted core, because Magic drops the kit's device fringe, and with that fringe restored it is 0.837 at tt (Section 10.3).
 
 6. Supply rejection
 ===================
@@ -380,7 +380,7 @@ Because the pins are mostly capacitive, ERR is more sensitive to a reactive than
 9. Typical curves
 =================
 
-The curves below come from the raw files of the CI run (L), drawn by ``make plots``. The first gives each channel's ENV and ERR over the staircase, the second ERR after the 0.1 to 0.6 V step, and the third the loop gains of the servo loops and the difference amplifier.
+The curves below come from the raw files of the CI run (L), drawn by ``make plots``. The first gives the rise of ENV_REF above its level at 0.1 V peak over the staircase at each corner, the second ERR after the 0.1 to 0.6 V step, and the third the loop gains of the servo loops and the difference amplifier.
 
 .. image:: img/transfer.png
    :width: 420

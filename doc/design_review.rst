@@ -271,5 +271,10 @@ The landed transconductor, its figures and a timed clean CI run were read again,
      - serious
      - Records cut to their shown settling (offset 0.25 us, staircase 2.25 us, step 1.2 us, function 1.0 us, model AM 1.4 us), each transconductor pair unit drawn as one 40 um finger (356 extracted core devices against 400, then 316 with the final transconductors), and the two configurations run at once (``doc/ci_time.md``).
      - CI run: 3368 s of wall time and about 390 minutes of summed run time beside the DR32 record, with the time of every bench in the README, Section 8. The 40-minute aim is missed (pending ``ci_time``), because KLU, which the cuts counted on, failed the operating point of several mismatch samples and was withdrawn.
+   * - C4
+     - A carrier while EN is low swings M1's gate about VSS, which can take gate to drain past the kit's 3.3 V rating.
+     - serious
+     - Both ports tables require idle RF while EN is low.
+     - Datasheet and README, Section 3.
 
 The cover of DR32 on the present circuit is the staircase at fast_hot with its step halved to 25 ps (run M): 0.65 % at 50 ps and 0.59 % at 25 ps, with the systematic ERR at 0.59 mV in both.

@@ -33,7 +33,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, mini
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | ERR offset sigma, 0.1 / 0.6 V peak | at most 4 mV (stretch 2 mV) | 2.23 / 2.20 mV | 2.07 / 2.07 mV (run M) | 2.37 / 2.37 mV (run M) | offset |
-| Systematic ERR | at most 5 mV | 0.37 mV | 0.21 mV | 0.59 mV | staircase |
+| Systematic ERR, carriers in phase, ERR against the VCM pin | at most 5 mV | 0.37 mV | 0.21 mV | 0.59 mV | staircase |
 | Linearity over the continuum, worse channel (eleven amplitudes) | at most 2 % | 0.25 % | 0.26 % | 0.65 % | staircase |
 | Conversion gain | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.895 | 0.910 | 0.867 | function |
 | Conversion gain with the kit's device fringe restored | 0.75 to 1.05 at tt, 0.70 to 1.10 | 0.837 | 0.855 | 0.805 | fringe |
@@ -58,9 +58,9 @@ The top cell `birdet` in `circuits/birdet.sp` has the ports below. The envelope 
 |---|---|---|---|
 | RF_REF, RF_FB | input | 800 to 900 MHz, 0.1 to 0.6 V peak | AC-coupled on chip through 12 pF |
 | ERR | output | VCM +/- 0.6 V | load 2 pF and 50 kohm to VSS |
-| ENV_REF, ENV_FB | output | VB + 0.04 to VB + 0.45 V | monitor only, at most 1 pF |
+| ENV_REF, ENV_FB | output | above VB, rising with the RF amplitude along the transfer curve of the datasheet, Section 9 | monitor only, at most 1 pF |
 | VCM | input | 1.5 V | from at most 50 ohm |
-| EN | input | 0 or VDD | high enables; low draws under 1 uA |
+| EN | input | 0 or VDD | high enables, low draws under 1 uA. Both RF inputs must be idle while EN is low, because the follower gates then sit at VSS and a carrier can take M1's gate-drain voltage past the kit's 3.3 V rating of the HV NMOS (SG13G2 Process Specification, Section 2.4) |
 | VDD, VSS | supply | 3.0 to 3.6 V | -40 to 105 C |
 
 The drawn cell `core` adds the pins G_REF and G_FB (replica gates, strapped to ENV_REF and ENV_FB in `birdet.sp`), X_REF and X_FB (hold nodes) and the bias lines VB, VBN, VBNC, VBP, VBPC and VBS (X0 for the tracking transconductors).
