@@ -137,7 +137,7 @@ Both circuit faults sit in the difference amplifier, because it stays schematic,
 
 ## 8. CPU time
 
-Run L took 3368 s of wall time for the whole `.ci/run` on 8 cores, from its start to its last line. It stopped on the two failed rows before its `times` line, so its CPU time is taken as the sum of the run times in the table below, about 390 minutes, an upper bound because the machine carried more runs than cores for most of it. The staircase record of DR32 ran beside it at a lower priority for the whole run and took about a third of one core, and the offset records of run M started at the lowest priority in its second half, so a run alone would be somewhat shorter. Either way the run misses the aim of 40 minutes and 250 CPU minutes that leaves room for the next two extracted blocks, and `signoff/pending` holds it as `ci_time`. KLU, which the cuts counted on, had to be withdrawn (below), the staircase at slow_cold alone takes about 20 minutes, and the model fault reruns the model bench at three corners. `make test` runs `birdet.toml` on 7 cores and `core.toml` on 1 at once. The table gives each bench's time in that run, from its deck to the last file that it wrote. Each run is one ngspice thread, so these wall times stand for its CPU time, and they include the wait for a free core only in the rare case where the model bench's two simulations shared one.
+Run L took 3368 s of wall time for the whole `.ci/run` on 8 cores, from its start to its last line. It stopped on the two failed rows before its `times` line, so its CPU time is taken as the sum of the run times in the table below, about 390 minutes, an upper bound because the machine carried more runs than cores for most of it. The staircase record of DR32 ran beside it at a lower priority for the whole run and took about a third of one core, and the offset records of run M started at the lowest priority in its second half, although a later run alone took longer (below). Either way the run misses the aim of 40 minutes and 250 CPU minutes that leaves room for the next two extracted blocks, and `signoff/pending` holds it as `ci_time`. KLU, which the cuts counted on, had to be withdrawn (below), the staircase at slow_cold alone takes about 20 minutes, and the model fault reruns the model bench at three corners. `make test` runs `birdet.toml` on 7 cores and `core.toml` on 1 at once. The table gives each bench's time in that run, from its deck to the last file that it wrote. Each run is one ngspice thread, so these wall times stand for its CPU time, and they include the wait for a free core only in the rare case where the model bench's two simulations shared one.
 
 | Bench | Runs in CI | Time per run | CPU minutes in CI |
 |---|---|---|---|
@@ -159,6 +159,8 @@ Run L took 3368 s of wall time for the whole `.ci/run` on 8 cores, from its star
 | collapse (birdet) | 3 | 23 to 32 s | 1.3 |
 | enable (birdet) | 3 | 15 to 35 s | 1.3 |
 | supply (birdet) | 1 | 22 to 22 s | 0.4 |
+
+The clean `.ci/run` of commit eaa84bf, which changed documents only, ran with nothing beside it on 8 cores and an empty HOME, and reached its `times` line. `make test` took 4327 s of wall time, and its children 391 min 57 s of user and 1 min 34 s of system CPU time. Both configurations gave SIGNOFF OPEN on the same pending rows as run L, and the run also misses the aim of 40 minutes and 250 CPU minutes (`ci_time`).
 
 The cuts that brought a clean run from 4812 s and 406 CPU minutes (commit 70bd6f7) to this one were made at their causes: every record shortened to its shown settling, each transconductor pair unit drawn as one 40 um finger (316 extracted MOS devices against 400), and the two configurations run side by side. `doc/ci_time.md` gives the evidence of each cut and the CPU time of every bench before it. KLU in place of Sparse 1.3 saved 20 to 30 % of every bench, but it failed the operating point of 5 of 30 mismatch samples of the offset bench, which Sparse 1.3 solves, so the default solver stays.
 
